@@ -1,0 +1,29 @@
+* noise: equivalent noise charge at the discriminator input (csa_out), 100 fF detector
+* enc_e = rms output noise from 1 kHz to 10 GHz over the step per electron of a 2 fC pulse.
+* The runner (signoff, or whittle check) supplies models, corner, temperature, {vdd} and the cells.
+.param iref_a = 0.7u   $ reference current drawn from the iref port (docs/csa.md)
+.param vbl_v = 0.6     $ baseline voltage port
+.param qin = 2f        $ test charge
+.param tq = 1n         $ length of the charge pulse
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref iref 0 {iref_a}
+Vbl vbl 0 {vbl_v}
+Cdet in 0 100f
+* current out of the input node: electrons in; also the .noise input
+Iq in 0 dc 0 ac 1 pulse(0 {qin/tq} 20n 100p 100p {tq - 100p})
+Xdut vdd vss in csa_out iref vbl afe
+
+.control
+tran 20p 120n
+meas tran base find v(csa_out) at=19n
+meas tran peak max v(csa_out) from=20n to=120n
+let gain_uv_e = (peak - base) / 12483.04 * 1e6
+noise v(csa_out) Iq dec 20 1k 10G
+let noise_mv = onoise_total * 1e3
+let gain_uv_e = tran1.gain_uv_e
+let enc_e = onoise_total / (gain_uv_e * 1e-6)
+print gain_uv_e noise_mv enc_e
+.endc
+.end

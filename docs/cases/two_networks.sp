@@ -1,0 +1,48 @@
+* issue 5, case 1: a cascoded inverter CSA whose two gates are each set by a Krummenacher network
+* (the plan before the fix). Offsets of +-3 mV between the networks' references starve or flood the core.
+* Run with PDK_ROOT set: cd docs/cases && ngspice -b two_networks.sp (.spiceinit there sets hsa)
+.subckt csa2 vdd vss in out iref vbla vblb
+XMPref iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1
+XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.18 nf=4
+XMN2 out vcn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2
+XMP2 out vcp p1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2
+XMP1 p1 inp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=8
+XCc inp in sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3
+XCf out in sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25
+XMPa vcn iref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1
+XMNcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
+XMNb vcp vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
+XMPcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1
+* network A (PMOS pair, NMOS mirror) on the NMOS gate
+XMPkt kt iref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1
+XMPk1 km out kt vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
+XMPk2 in vbla kt vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
+XMNk3 km km vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
+XMNk4 in km vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
+* network B (NMOS pair, PMOS mirror) on the PMOS gate
+XMNbt bt vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1
+XMNb1 bm out bt vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XMNb2 inp vblb bt vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XMPb3 bm bm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XMPb4 inp bm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+.ends
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param da=3m db=-3m
+Vdd vdd 0 1.8
+Iref iref 0 0.7u
+Vbla vbla 0 {0.55+da}
+Vblb vblb 0 {0.55+db}
+Cdet in 0 100f
+X1 vdd 0 in out iref vbla vblb csa2
+.control
+set num_threads=1
+foreach d 0 0.003 -0.003
+  alterparam da = $d
+  alterparam db = -$d
+  reset
+  op
+  print v(out) @m.x1.xmn1.msky130_fd_pr__nfet_01v8[id]
+end
+.endc
+.end

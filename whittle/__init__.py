@@ -1,0 +1,1 @@
+"""whittle: sizes SKY130 pixel front-ends from measured device tables, and draws them."""

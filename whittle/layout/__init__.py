@@ -1,0 +1,1 @@
+"""Layout of whittle's cells, drawn with klayout.db from the project's own primitives."""

@@ -1,0 +1,66 @@
+"""make layout: draw build/gds/{csa,afe}.gds from the committed parameters (never re-sizes).
+
+A missing or garbled parameter file stops it with one line naming the file and field, exit status 2,
+and no GDS is left behind: each file is written under a temporary name and renamed.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+import tempfile
+
+import klayout.db as kdb
+
+from whittle import params
+
+from . import afe, csa
+from . import primitives as prim
+
+
+def build(params_path=csa.PARAMS):
+    """{cell name: kdb.Layout holding that cell and what it instantiates}."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    csa_cell, tracks = csa.draw(layout, params_path)
+    afe_cell = afe.draw(layout, csa_cell, tracks)
+    bad = prim.off_grid(afe_cell)
+    if bad:
+        raise ValueError(f"shapes off the 5 nm grid: {bad[:3]}")
+    return layout, {"csa": csa_cell, "afe": afe_cell}
+
+
+def write(layout, cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temp = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".gds", dir=path.parent)
+    os.close(handle)
+    try:
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.select_cell(cell.cell_index())
+        layout.write(temp, options)
+        os.replace(temp, path)
+    finally:
+        if os.path.exists(temp):
+            os.remove(temp)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m whittle.layout", description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
+    parser.add_argument("--params", default=csa.PARAMS, help="the csa's parameter file")
+    args = parser.parse_args(argv)
+    try:
+        layout, cells = build(args.params)
+    except (params.ParamError, ValueError) as error:
+        print(f"make layout: {error}", file=sys.stderr)
+        return 2
+    out = pathlib.Path(args.out)
+    for name, cell in cells.items():
+        write(layout, cell, out / f"{name}.gds")
+    print(f"make layout: {', '.join(f'{out}/{name}.gds' for name in cells)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+"""Layout of csa, the charge-sensitive amplifier (docs/csa.md), from the sizes in xschem/csa.tcl.
+
+The devices and nets are those of xschem/csa.sch; LVS holds the two equal. nfets in one row below a
+channel of met1 tracks, pfets above it in two nwells: vdd for most, iref for the pseudo-resistor pair
+(MPR, MPD), whose bulk is their source. The three MIMs (CC, CF, COUT) lie in a row above the pfets.
+"""
+
+from __future__ import annotations
+
+from whittle import params
+
+from . import channel
+from .channel import Cap, Device
+
+PARAMS = "xschem/csa.tcl"
+PORTS = ["vdd", "vss", "in", "out", "iref", "vbl"]
+
+# name, kind, size key, fingers key (None: one finger), d, g, s, b
+DEVICES = [
+    ("MN1", "nfet", "mn1", "mn1_nf", "n1", "in", "vss", "vss"),
+    ("MN2", "nfet", "mn2", "mn2_nf", "out", "vcn", "n1", "vss"),
+    ("MNK2", "nfet_lvt", "mnk", None, "in", "vbl", "kt", "vss"),
+    ("MNK1", "nfet_lvt", "mnk", None, "km", "out", "kt", "vss"),
+    ("MNKT", "nfet", "mnkt", None, "kt", "kx", "vss", "vss"),
+    ("MNX", "nfet", "mnx", None, "kx", "kx", "vss", "vss"),
+    ("MNCN", "nfet", "mncn", None, "vcn", "vcn", "vss", "vss"),
+    ("MNB", "nfet", "mnb", None, "vcp", "vcn", "vss", "vss"),
+    ("MND", "nfet", "mnd", None, "vgr", "vcn", "vss", "vss"),
+    ("MPK4", "pfet", "mpk", None, "in", "km", "vdd", "vdd"),
+    ("MPK3", "pfet", "mpk", None, "km", "km", "vdd", "vdd"),
+    ("MPX", "pfet", "mpx", None, "kx", "iref", "vdd", "vdd"),
+    ("MP2", "pfet", "mp2", "mp2_nf", "out", "vcp", "p1", "vdd"),
+    ("MP1", "pfet", "mp1", "mp1_nf", "p1", "inp", "vdd", "vdd"),
+    ("MPREF", "pfet", "mpref", None, "iref", "iref", "vdd", "vdd"),
+    ("MPA", "pfet", "mpa", None, "vcn", "iref", "vdd", "vdd"),
+    ("MPCP", "pfet", "mpcp", None, "vcp", "vcp", "vdd", "vdd"),
+    ("MPD", "pfet_lvt", "mpd", "mpd_nf", "vgr", "vgr", "iref", "iref"),
+    ("MPR", "pfet_lvt", "mpr", None, "inp", "vgr", "iref", "iref"),
+]
+# left to right in the MIM row above the p row
+CAPS = [("CC", "cc", "in", "inp"), ("CF", "cf", "in", "out"), ("COUT", "cout", "out", "vss")]
+# tracks from the n row up. in and out are four tracks apart with bias nets between (their coupling
+# adds to CF); km, which follows out inside the Krummenacher network, is kept away from in and out.
+ORDER = ["vss", "kt", "n1", "vcn", "out", "kx", "vcp", "vbl", "in", "inp", "vgr", "km", "p1", "iref", "vdd"]
+
+
+def devices(path=PARAMS):
+    """The csa's Devices and Caps with their sizes from the parameter file."""
+    values = params.read(path, "csa")
+    found = []
+    for name, kind, key, nf_key, d, g, s, b in DEVICES:
+        w, l = params.need(values, path, f"{key}_w", f"{key}_l")
+        nf = int(params.need(values, path, nf_key)[0]) if nf_key else 1
+        if nf_key and nf != values[nf_key]:
+            raise params.ParamError(f"{path}: field {nf_key} = {values[nf_key]} is not a whole number")
+        well = b if kind.startswith("p") else ""
+        found.append(Device(name, kind, w, l, nf, {"d": d, "g": g, "s": s, "b": b}, well))
+    caps = []
+    for name, key, top, bot in CAPS:
+        w, l = params.need(values, path, f"{key}_w", f"{key}_l")
+        caps.append(Cap(name, w, l, top, bot))
+    return found, caps
+
+
+def draw(layout, path=PARAMS):
+    """Draw cell csa into layout; returns (cell, tracks)."""
+    found, caps = devices(path)
+    n_row = [d for d in found if d.kind.startswith("n")]
+    lvt = [d for d in found if d.well == "iref"]
+    vdd = [d for d in found if d.well == "vdd"]
+    failures = []
+    for step in range(60):  # the first offset of the p row, 0.05 um apart, where every terminal finds a place
+        cell = layout.create_cell("csa")
+        try:
+            tracks = channel.build(cell, n_row, [vdd, lvt], caps, ORDER, PORTS, p_offset=step * 0.05)
+        except channel.RouteError as error:
+            failures.append(str(error))
+            layout.delete_cell(cell.cell_index())
+            continue
+        return cell, tracks
+    raise channel.RouteError(f"csa: no p row offset up to 3 um routes; the first failure: {failures[0]}")

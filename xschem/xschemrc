@@ -1,0 +1,3 @@
+# whittle's xschem set-up: the kit's, plus this folder for the project's symbols.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

@@ -1,0 +1,46 @@
+# whittle
+
+whittle sizes the pixel front-ends of the platform's SKY130 work: a charge-sensitive amplifier (csa), a
+discriminator (disc) and a 4-bit threshold-trim DAC (trimdac), joined in the channel afe. It writes the
+xschem parameters and netlists, draws the layout with klayout.db from its own primitives, and hands the
+result to the machine's sign-off command. The plan is the project's architecture (specification in
+`signoff/afe.limits.toml`, open items in `signoff/pending`).
+
+## Set-up
+
+    make          # the main job: netlists (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
+    make test     # the tests (pytest)
+
+Tools the project needs on PATH: ngspice, xschem, magic, netgen, klayout, and the sign-off command
+`signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, spicelib,
+jinja2, klayout and pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
+
+## Sign-off
+
+`signoff run signoff/afe.toml` judges DRC, LVS, extraction, the specification over corners and
+mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means everything that failed stands on `signoff/pending`, which CI prints last.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| xschem/ | schematics (csa.sch, afe.sch), the csa symbol, parameters (csa.tcl), xschemrc |
+| cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
+| whittle/ | the tool: parameter reader, layout primitives and cells (whittle/layout) |
+| benches/ | ngspice decks that signoff runs (pulse, noise) |
+| signoff/ | afe.toml, the locked afe.limits.toml, pending |
+| tests/ | pytest; tests/faults/*.patch are the planted faults |
+| docs/ | design notes (csa.md), the review table (review.md) |
+
+## Other commands
+
+    make netlist   # build/gen/cells/{csa,afe}.spice from xschem
+    make design    # copy build/gen/ to the committed cells/ (a developer's step, never CI's)
+    make layout    # build/gds/{csa,afe}.gds from the committed parameters
+    make signoff   # the sign-off alone
+
+## CI
+
+`.ci/run` installs the Python packages, runs `make test`, rebuilds build/gen and the layout, runs the
+sign-off (PASS or OPEN pass) and prints signoff/pending last.
