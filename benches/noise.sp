@@ -14,12 +14,16 @@ Cdet in 0 100f
 * current out of the input node: electrons in; also the .noise input
 Iq in 0 dc 0 ac 1 pulse(0 {qin/tq} 20n 100p 100p {tq - 100p})
 Xdut vdd vss in csa_out iref vbl afe
+* the test charge in electrons, for the control block
+.csparam qin_e = {qin / 1.602176634e-19}
 
 .control
 tran 20p 120n
 meas tran base find v(csa_out) at=19n
 meas tran peak max v(csa_out) from=20n to=120n
-let gain_uv_e = (peak - base) / 12483.04 * 1e6
+meas tran t_rise when v(csa_out)='base+0.02' rise=1 from=20n
+* with no rise of 20 mV t_rise does not exist and the next line is an error: no figure, never 0
+let gain_uv_e = (peak - base) / qin_e * 1e6 + 0 * t_rise
 noise v(csa_out) Iq dec 20 1k 10G
 let noise_mv = onoise_total * 1e3
 let gain_uv_e = tran1.gain_uv_e

@@ -14,11 +14,19 @@ Cdet in 0 100f
 * current out of the input node: electrons in
 Iq in 0 dc 0 pulse(0 {qin/tq} 20n 100p 100p {tq - 100p})
 Xdut vdd vss in csa_out iref vbl afe
+* the test charge in fC, for the control block
+.csparam qin_fc = {qin * 1e15}
 
-.tran 20p 120n
-.meas tran base find v(csa_out) at=19n
-.meas tran peak max v(csa_out) from=20n to=120n
-.meas tran sensitivity_mv_fc param='(peak - base) / (qin * 1e15) * 1e3'
-.meas tran ivdd avg i(Vdd) from=5n to=19n
-.meas tran csa_power_uw param='-ivdd * vdd * 1e6'
+.control
+tran 20p 120n
+meas tran base find v(csa_out) at=19n
+meas tran peak max v(csa_out) from=20n to=120n
+meas tran ivdd avg i(Vdd) from=5n to=19n
+meas tran vsup avg v(vdd) from=5n to=19n
+meas tran t_rise when v(csa_out)='base+0.02' rise=1 from=20n
+* with no rise of 20 mV t_rise does not exist and the next line is an error: no figure, never 0
+let sensitivity_mv_fc = (peak - base) / qin_fc * 1e3 + 0 * t_rise
+let csa_power_uw = -ivdd * vsup * 1e6
+print sensitivity_mv_fc csa_power_uw
+.endc
 .end

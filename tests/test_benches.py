@@ -1,0 +1,69 @@
+"""The benches' own measures, run on stand-ins for afe whose figures are known by hand.
+
+signoff re-simulates these benches on the extracted afe; what these tests hold is the arithmetic of
+the decks (units, signs, the electron count, the supply power), each at one point against a hand
+value, tightly enough to catch a factor of 2 or a swapped sign.
+"""
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+K_T = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
+Q = 1.602176634e-19
+
+
+def run(tmp_path, bench, standin):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the bench tests cannot run")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    lines = (ROOT / "benches" / bench).read_text().split("\n")
+    deck = [lines[0], ".param vdd=1.8", (ROOT / "tests" / "fixtures" / standin).read_text()] + lines[1:]
+    (tmp_path / "deck.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
+    values = {}
+    for name, value in re.findall(r"(?m)^(?:\w+\d\.)?(\w+)\s*=\s*(\S+)", done.stdout):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            values[name.lower()] = value
+    return values, done.stdout
+
+
+def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):
+    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    # 2 fC onto 10 fF: 200 mV, so 100 mV/fC; the 1 GOhm beside Cf loses under 0.1 % in the window
+    assert values["sensitivity_mv_fc"] == pytest.approx(100.0, rel=0.005)
+    # the only supply current is iref's: 1.8 V x 0.7 uA
+    assert values["csa_power_uw"] == pytest.approx(1.8 * 0.7, rel=0.01)
+
+
+def test_noise_enc_of_an_ideal_amplifier(tmp_path):
+    values, _ = run(tmp_path, "noise.sp", "afe_ideal.spice")
+    # step per electron q/Cf
+    assert values["gain_uv_e"] == pytest.approx(Q / 10e-15 * 1e6, rel=0.005)
+    # the resistor's noise on Cf is kT/Cf in all; above 1 kHz the single pole at 1/(2 pi R Cf) keeps
+    # 1 - (2/pi) atan(1 kHz / fc) of it
+    fc = 1 / (2 * math.pi * 1e9 * 10e-15)
+    kept = 1 - 2 / math.pi * math.atan(1e3 / fc)
+    enc = math.sqrt(K_T / 10e-15 * kept) / (Q / 10e-15)
+    assert values["enc_e"] == pytest.approx(enc, rel=0.03)
+
+
+def test_a_dead_output_gives_no_sensitivity(tmp_path):
+    """The output never rises: the bench prints no figure (a failed measure), never a 0 that a limit
+    would judge; signoff takes a failed measure as no value."""
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    assert not isinstance(values.get("sensitivity_mv_fc"), float), log[-2000:]
+    assert re.search(r"(?m)^\s*sensitivity_mv_fc\s*=\s*failed", log) or "sensitivity_mv_fc" not in values
+
+
+def test_a_dead_output_gives_no_enc(tmp_path):
+    values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
+    assert not isinstance(values.get("enc_e"), float), log[-2000:]
