@@ -1,4 +1,4 @@
-"""The benches' own measures, run on stand-ins for afe whose figures are known by hand.
+"""The benches' own measures, run on stand-ins for afe whose figures follow from a hand calculation.
 
 signoff re-simulates these benches on the extracted afe; what these tests hold is the arithmetic of
 the decks (units, signs, the electron count, the supply power), each at one point against a hand

@@ -23,10 +23,11 @@ STUB_PITCH = 0.40  # PAD_W + m2.2 0.14
 TRACK_H, TRACK_PITCH = 0.32, 0.50  # met1 track holds a via1 pad; 0.18 apart (m1.2 0.14)
 DROP_W, DROP_H = 0.80, 0.34  # a MIM's via stack: via2 with 0.065 of met3 round it (m3.4); long enough for m3.6
 DEVICE_GAP = 1.20  # between bounding boxes in a row; a gate bar may reach 0.6 into it
-WELL_GAP = 2.60  # between the diffusions of two separate nwells: nwell.2a 1.27 plus 2 x 0.18 and room
+WELL_GAP = 3.40  # between the diffusions of two nwells: nwell.2a 1.27 plus each well's tap reach and 0.18
 ROW_TO_TRACKS = 0.60  # from a row's pads to the nearest track
 TAP_H = 0.42  # tap strip height: one licon_tap row (0.29 x 0.41 at least)
 TAP_GAP = 0.45  # row bounding box to tap strip (difftap.3 0.27, m1.2 0.14 beyond the pads)
+TAP_REACH = 0.8  # a tap strip runs this far past its row's ends, so its stub finds a free x
 
 
 def snap(value):
@@ -118,6 +119,12 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
     off the n row's. Raises RouteError where a terminal finds no free x.
     """
     track_y = {}
+    nets = {net for dev in n_row + [d for group in p_groups for d in group] for net in dev.nets.values()}
+    nets |= {net for cap in caps for net in (cap.top, cap.bot)} | set(ports)
+    if missing := sorted(nets - set(order)):
+        raise RouteError(f"no track for net {missing[0]}: order lists {', '.join(order)}")
+    if len(set(order)) != len(order):
+        raise RouteError("order names a net twice")
     # n row: diffusions' bottoms on y = 0
     x = 0.0
     for dev in n_row:
@@ -157,13 +164,13 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
         left = min(d.drawn.diff.left for d in group)
         right = max(d.drawn.diff.right for d in group)
         top = max(d.drawn.pins["g"].bottom + PAD_H for d in group)
-        strip = kdb.DBox(snap(left), snap(top + TAP_GAP), snap(right), snap(top + TAP_GAP + TAP_H))
+        strip = kdb.DBox(snap(left - TAP_REACH), snap(top + TAP_GAP), snap(right + TAP_REACH), snap(top + TAP_GAP + TAP_H))
         tap = prim.tap(cell, "n", strip)
         taps.append((group[0].well, tap, "p"))
-        well = kdb.DBox(snap(left - 0.18), snap(p_y - 0.18), snap(right + 0.18), snap(strip.top + 0.18))
+        well = kdb.DBox(snap(strip.left - 0.18), snap(p_y - 0.18), snap(strip.right + 0.18), snap(strip.top + 0.18))
         prim.wire(cell, "nwell", well)
         p_tops.append(tap.bbox.top)
-    strip = kdb.DBox(snap(n_left), snap(n_bottom - TAP_GAP - TAP_H), snap(n_right), snap(n_bottom - TAP_GAP))
+    strip = kdb.DBox(snap(n_left - TAP_REACH), snap(n_bottom - TAP_GAP - TAP_H), snap(n_right + TAP_REACH), snap(n_bottom - TAP_GAP))
     taps.append(("vss", prim.tap(cell, "p", strip), "n"))
 
     stubs = _Stubs()
