@@ -80,21 +80,22 @@ margin.
 
 ## Signed-off figures (extracted RC netlist of afe)
 
-Run: `signoff run signoff/afe.toml -j 2 -v`, commit a9325dc, 2026-12-20; verdict SIGNOFF OPEN (the
+Run: `signoff run signoff/afe.toml -j 2 -v`, commit 8683d41, 2026-12-20; verdict SIGNOFF OPEN (the
 open rows are on signoff/pending). DRC (KLayout deck and Magic), LVS (22 devices, 6 ports) and PEX
-(131 fF, 559 resistors) pass for csa and afe.
+(133.1 fF, 589 resistors) pass for csa and afe. The schematic column is from the runs of the hand
+calculation above (commit a9325dc; the schematic and its sizes are unchanged since).
 
 | row | limit | tt | ss | ff | sf | fs | schematic tt |
 |---|---|---|---|---|---|---|---|
 | pulse.sensitivity_mv_fc | >= 50 | 76.5 | 66.0 | 90.6 | 74.3 | 78.1 | 89.9 |
-| noise.enc_e | <= 200 | 173.7 | 191.0 | 149.9 | 179.4 | 170.0 | 147.8 |
+| noise.enc_e | <= 200 | 173.9 | 193.0 | 150.2 | 179.6 | 170.2 | 147.8 |
 | pulse.csa_power_uw (not a row; the power row is the channel's) | | 17.4 | | | | | 17.45 |
-| csa_core_mismatch (own row, 40 samples at tt) | 9 to 30 uW | 10.6 to 27.5, mean 17.8, sigma 3.0 | | | | | |
-| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 65.99, 25.86 | | | | | |
+| csa_core_mismatch (own row, 40 samples at tt) | 9 to 30 uW | 11.8 to 21.0, mean 16.5, sigma 2.5 | | | | | |
+| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 67.59, 25.86 | | | | | |
 
 Planted faults of this cell, from the same run: feedback_cap_doubled gives 36.8 to 49.7 mV/fC
-(sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
-fails DRC (665 of ct.2 in the KLayout deck).
+(sensitivity fails at all five corners; the 49.7 is ff's); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
+fails DRC (680 of ct.2 in the KLayout deck).
 
 The layout is wider than the stretch goal: the long devices (MND at L = 20 um, MNCN and MNB at
 8 um, MPR at 10 um) sit in one row each. Folding them is left to the channel's layout issue.

@@ -12,7 +12,7 @@ documents named.
 | DR-4 | `afe:spec:ROW/schematic` rows pass the lock while a cell is undrawn | with the row `afe:spec:enc/schematic` added to signoff/pending, `signoff run signoff/afe.toml --only lock` gave LOCK PASS (2026-12-20, commit a9325dc); the row was then taken out | held; csa was drawn in the same change, so no such row stands |
 | DR-5 | generators write only under build/gen/; [[rebuilt]] compares committed and rebuilt; `.subckt NAME`, no sch_path | `make netlist` (Makefile), `[[rebuilt]]` in signoff/afe.toml (rebuilt PASS in the run of docs/csa.md), `tests/test_netlist.py` | built (cells/*.spice); design/ and the xschem parameters follow `whittle size`. Not shown: a patch that makes a committed netlist stale and fails rebuilt |
 | DR-6 | bipolar trim: I(outp) - I(outn) = (2 code - 15) Iu | dac bench | not built: trimdac |
-| DR-7 | parasitics "rc" on every cell; channel rows name cell afe | `[library] parasitics = "rc"` in signoff/afe.toml; signoff's pex gives afe 131 fF and 559 resistors, and the rows simulate that netlist | built |
+| DR-7 | parasitics "rc" on every cell; channel rows name cell afe | `[library] parasitics = "rc"` in signoff/afe.toml; signoff's pex gives afe 133.1 fF and 589 resistors (run of docs/csa.md), and the rows simulate that netlist | built |
 | DR-8 | trim trip point by .op per code | trim bench run count | not built |
 | DR-9 | jitter bench trnoise step and static check | jitter bench | not built |
 | DR-10 | `whittle check --mc 40` simulates mismatch only for offset, trim and DAC | test counting planned runs | not built: whittle check |
