@@ -57,3 +57,11 @@ def test_one_net_merges_or_keeps_apart(dx, free):
     stubs = channel._Stubs()
     stubs.take("a", 0.0, 0.13, 0, 5)
     assert stubs.free("a", dx, 0.13, 1, 2) is free
+
+
+def test_pfets_of_one_nwell_must_share_its_bulk():
+    layout, top = cell()
+    n, p = pair()
+    other = Device("MPX", "pfet", 1, 0.15, 1, {"d": "out", "g": "in", "s": "vdd", "b": "in"}, well="in")
+    with pytest.raises(channel.RouteError, match="share an nwell but name different bulks"):
+        channel.build(top, [n], [[p, other]], [], ["vss", "out", "in", "vdd"], [])

@@ -3,9 +3,9 @@
 The n row sits below the channel and the p row above it. Every terminal drops a via1 onto its own met1
 (a source or drain column, or the gate bar) and runs a vertical met2 stub to its net's track, where a
 second via1 lands. Stubs of one row all cross the channel side of that row, so within a row they take
-distinct x; an n stub and a p stub may share an x when their spans do not meet. MIMs lie over the channel
-in met3/met4 and drop to their tracks through via stacks at reserved x. Taps are strips along the outer
-edge of each row, joined to their track by stubs too.
+distinct x; an n stub and a p stub may share an x when their spans do not meet. MIMs lie in a row above
+the p row and drop to their tracks through vertical met3/met4 wires and via stacks, at x where no stub
+stands. Taps are strips along the outer edge of each row, joined to their track by stubs too.
 
 All numbers are um on the 5 nm grid; the rules are the primitives' (whittle.layout.primitives).
 """
@@ -114,7 +114,7 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
 
     n_row: Devices left to right below the channel (bulk vss, one ptap strip). p_groups: lists of pfets
     that share an nwell (Device.well is its net), left to right above the channel, each with its ntap strip.
-    caps: Caps over the channel. order: the nets from the lowest track up. ports: nets to label on their
+    caps: Caps, left to right in the MIM row above the p row. order: the nets from the lowest track up. ports: nets to label on their
     track (met1), for the cell's pins. p_offset: x where the p row starts, so that its columns can be moved
     off the n row's. Raises RouteError where a terminal finds no free x.
     """
@@ -149,18 +149,17 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
     below = max(prim.mos(scratch, d.kind, snap(d.w / d.nf), d.l, nf=d.nf, well=False).bbox.bottom * -1 for d in p_devices)
     p_y = snap(top_track + TRACK_H / 2 + ROW_TO_TRACKS + below + 0.2)
     x = snap(p_offset)
-    wells = []
     for group in p_groups:
-        start = len(wells)
+        if len({dev.well for dev in group}) != 1:
+            raise RouteError(f"the pfets {', '.join(d.name for d in group)} share an nwell but name different bulks")
         for dev in group:
             dev.drawn = prim.mos(cell, dev.kind, snap(dev.w / dev.nf), dev.l, nf=dev.nf, x=snap(x), y=p_y, well=False)
             shift = snap(dev.drawn.diff.left - dev.drawn.bbox.left)
             x = dev.drawn.bbox.right + DEVICE_GAP + shift
         x = x - DEVICE_GAP + WELL_GAP
-        wells.append(group)
-    taps = []  # (net, Tap)
+    taps = []  # (net, Tap, the side of the channel it is on)
     p_tops = []
-    for group in wells:
+    for group in p_groups:
         left = min(d.drawn.diff.left for d in group)
         right = max(d.drawn.diff.right for d in group)
         top = max(d.drawn.pins["g"].bottom + PAD_H for d in group)
