@@ -46,5 +46,5 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 sign-off (PASS or OPEN pass) and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores. Measured: 5 min 13 s wall for `bash .ci/run` in a fresh clone with
-an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 46e16bb, 2026-12-20; the sign-off takes
-4 min 7 s of it, 40 mismatch samples of the pulse bench on the extracted netlist the most).
+an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 46e16bb, 2026-12-20; its spec check takes
+247 s, most of it in the 40 mismatch samples of the pulse bench on the extracted netlist).

@@ -80,7 +80,7 @@ margin.
 
 ## Signed-off figures (extracted RC netlist of afe)
 
-Run: `signoff run signoff/afe.toml -j 2 -v`, commit 8683d41, 2026-12-20; verdict SIGNOFF OPEN (the
+Run: `signoff run signoff/afe.toml -j 2 -v`, commits 8683d41 and fb31364 (the same figures), 2026-12-20; verdict SIGNOFF OPEN (the
 open rows are on signoff/pending). DRC (KLayout deck and Magic), LVS (22 devices, 6 ports) and PEX
 (133.1 fF, 589 resistors) pass for csa and afe. The schematic column is from the runs of the hand
 calculation above (commit a9325dc; the schematic and its sizes are unchanged since).
