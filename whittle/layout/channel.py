@@ -19,7 +19,6 @@ import klayout.db as kdb
 from . import primitives as prim
 
 PAD_W, PAD_H = 0.26, 0.32  # via1 pad: 0.055 enclosure across, 0.085 along (via.4a, via.5a, m2.4, m2.5)
-STUB_PITCH = 0.40  # PAD_W + m2.2 0.14
 TRACK_H, TRACK_PITCH = 0.32, 0.50  # met1 track holds a via1 pad; 0.18 apart (m1.2 0.14)
 DROP_W, DROP_H = 0.80, 0.34  # a MIM's via stack: via2 with 0.065 of met3 round it (m3.4); long enough for m3.6
 DEVICE_GAP = 1.20  # between bounding boxes in a row; a gate bar may reach 0.6 into it
@@ -81,12 +80,8 @@ class _Stubs:
 
 
 def _pad(cell, x, y):
-    """via1 centred at (x, y) with met1 and met2 pads 0.26 wide, 0.32 high."""
-    cut = kdb.DBox(x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    cell.shapes(prim._layer(cell, "via")).insert(cut)
-    box = kdb.DBox(x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2)
-    prim.wire(cell, "met1", box)
-    prim.wire(cell, "met2", box)
+    """via1 centred at (x, y), with met1 and met2 pads 0.26 wide and 0.32 high: one cut at its enclosure."""
+    prim.contacts(cell, "via", kdb.DBox(x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2))
 
 
 def _candidates(dev, pin):
@@ -114,9 +109,9 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
 
     n_row: Devices left to right below the channel (bulk vss, one ptap strip). p_groups: lists of pfets
     that share an nwell (Device.well is its net), left to right above the channel, each with its ntap strip.
-    caps: Caps, left to right in the MIM row above the p row. order: the nets from the lowest track up. ports: nets to label on their
-    track (met1), for the cell's pins. p_offset: x where the p row starts, so that its columns can be moved
-    off the n row's. Raises RouteError where a terminal finds no free x.
+    caps: Caps, left to right in the MIM row above the p row. order: the nets from the lowest track up.
+    ports: nets to label on their track (met1), for the cell's pins. p_offset: x where the p row starts,
+    so that its columns can be moved off the n row's. Raises RouteError where a terminal finds no free x.
     """
     track_y = {}
     nets = {net for dev in n_row + [d for group in p_groups for d in group] for net in dev.nets.values()}
@@ -234,7 +229,8 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
             bot_x = snap(x0 + 0.25)
             capm_left = snap(x0 + 0.5 + 0.14)
             top_x = snap(capm_left + cap.w - 0.25)
-            if all(stubs.free(None, dx, DROP_W / 2, y - DROP_H / 2, y + DROP_H / 2) for dx, y in ((bot_x, yb), (top_x, yt))):  # no merging: the stack's cuts would meet a stub's
+            # net None merges with nothing: the stack's cuts would meet a stub's
+            if all(stubs.free(None, dx, DROP_W / 2, y - DROP_H / 2, y + DROP_H / 2) for dx, y in ((bot_x, yb), (top_x, yt))):
                 break
         else:
             raise RouteError(f"no free x for the drops of {cap.name}")
