@@ -10,7 +10,7 @@ GEN := build/gen
 XSCHEM_FLAGS = -n -s -q -x --rcfile xschem/xschemrc \
   --tcl "source xschem/csa.tcl; set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlist design layout signoff test clean
+.PHONY: all netlist design layout tables signoff test clean
 
 all: netlist layout signoff
 
@@ -32,6 +32,10 @@ design: netlist
 
 layout:
 	$(PYTHON) -m whittle.layout --out build/gds
+
+# gm/ID tables at every corner of the specification and the Pelgrom fits (minutes; never committed)
+tables:
+	$(PYTHON) -m whittle table --devices nfet_01v8,pfet_01v8,nfet_01v8_lvt --corners tt,ss,ff,sf,fs --out build/tables
 
 signoff:
 	signoff run signoff/afe.toml

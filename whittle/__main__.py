@@ -1,0 +1,5 @@
+import sys
+
+from whittle.cli import main
+
+sys.exit(main())

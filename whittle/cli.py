@@ -1,0 +1,158 @@
+"""The whittle command. A bad input or a failed run prints one line and exits with status 2, and
+leaves no output behind: results are staged and moved into place only when every run has passed.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import sys
+import tempfile
+import time
+
+import pandas as pd
+
+from whittle import kit, pelgrom, plots, spice, table
+
+DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError)
+
+
+class UsageError(Exception):
+    """A command line that cannot be read."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def parser():
+    top = Parser(prog="whittle", description="Sizes SKY130 pixel front-ends from gm/ID tables.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    tables = commands.add_parser("table", help="gm/ID tables and Pelgrom fits from batch ngspice")
+    tables.add_argument("--devices", default=",".join(DEFAULT_DEVICES), help="comma-separated kit devices")
+    tables.add_argument("--corners", help="comma-separated corner names of the limits file (default: all)")
+    tables.add_argument("--out", default="build/tables", type=pathlib.Path)
+    tables.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    tables.add_argument("--wf", type=float, default=1.0, help="finger width in um, as the layout draws it")
+    tables.add_argument("--lengths", default=",".join(f"{value:g}" for value in table.DEFAULT_LENGTHS))
+    tables.add_argument("--vgs-step", type=float, default=0.025)
+    tables.add_argument("--vds-step", type=float, default=0.05)
+    tables.add_argument("--vsb", default="0,0.2,0.4,0.6")
+    tables.add_argument("--pairs", type=int, default=200, help="Monte Carlo pairs a geometry")
+    tables.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
+    return top
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+        return run_table(arguments)
+    except (UsageError, *PROBLEMS) as error:
+        print(f"whittle: {error}", file=sys.stderr)
+        return 2
+
+
+def _numbers(text, what):
+    try:
+        return tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise table.TableError(f"{what} {text!r} is not a comma-separated list of numbers") from None
+
+
+def run_table(arguments):
+    devices = [kit.device(name) for name in arguments.devices.split(",")]
+    known = kit.corners(arguments.limits)
+    names = arguments.corners.split(",") if arguments.corners else list(known)
+    for name in names:
+        if name not in known:
+            raise kit.KitError(f"unknown corner {name!r}; {arguments.limits} has {', '.join(known)}")
+    if "tt" not in known:
+        raise kit.KitError(f"{arguments.limits} has no corner tt for the Monte Carlo pairs")
+    grid = table.Grid(_numbers(arguments.lengths, "lengths"), arguments.vgs_step, arguments.vds_step,
+                      _numbers(arguments.vsb, "VSB"), arguments.wf)
+    grid.check(devices)
+    if arguments.pairs < 10:
+        raise table.TableError(f"--pairs {arguments.pairs}: a sigma needs 10 or more pairs")
+    if arguments.jobs < 1:
+        raise table.TableError(f"--jobs {arguments.jobs}: needs one worker or more")
+    for name in set(names) | {"tt"}:
+        kit.model_lines(known[name], mismatch=name == "tt")
+    version = spice.version()
+
+    out = arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    stage = pathlib.Path(tempfile.mkdtemp(prefix=".stage-", dir=out))
+    start = time.monotonic()
+    try:
+        geometry_rows = _run_all(devices, [known[name] for name in names], known["tt"], grid, arguments, out, stage,
+                                 version)
+        summary = pelgrom.summary(geometry_rows)
+        header = (f"# generator: whittle table (whittle/pelgrom.py)\n# kit: {kit.KIT}, section tt_mm, "
+                  f"{known['tt'].temp:g} C, seed {pelgrom.SEED}\n# ngspice: {version}\n")
+        _write_csv(summary, stage / "pelgrom.csv", header)
+        _write_csv(geometry_rows, stage / "pelgrom_geometries.csv", header)
+        plots.pelgrom(geometry_rows, summary, stage / "pelgrom.png")
+        for path in sorted(stage.rglob("*")):
+            if path.is_file():
+                target = out / path.relative_to(stage)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(path, target)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    print(f"whittle table: {len(devices) * len(names)} tables and the Pelgrom fits of {len(devices)} devices "
+          f"in {out} ({time.monotonic() - start:.1f} s)")
+    return 0
+
+
+def _run_all(devices, corners, typical, grid, arguments, out, stage, version):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {}
+        for device in devices:
+            futures[pool.submit(_pairs, device, typical, arguments.pairs, out / "runs" / f"{device.name}-pelgrom")] = (
+                device.name, "pelgrom")
+        for device in devices:
+            for corner in corners:
+                futures[pool.submit(_table, device, corner, grid, out / "runs" / f"{device.name}-{corner.name}",
+                                    stage, version)] = (device.name, corner.name)
+        rows = []
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                result, seconds = future.result()
+                device, corner = futures[future]
+                print(f"whittle table: {device} {corner} {seconds:.1f} s", flush=True)
+                if corner == "pelgrom":
+                    rows.append(result)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    order = {device.name: index for index, device in enumerate(devices)}
+    return pd.concat(sorted(rows, key=lambda frame: order[frame["device"].iloc[0]]), ignore_index=True)
+
+
+def _pairs(device, corner, pairs, folder):
+    start = time.monotonic()
+    rows = pelgrom.run(device, corner, pairs, folder)
+    (folder / "pairs.raw").unlink()
+    return rows, time.monotonic() - start
+
+
+def _table(device, corner, grid, folder, stage, version):
+    start = time.monotonic()
+    frame = table.build(device, corner, grid, folder)
+    meta = {"generator": "whittle table (whittle/table.py)", "kit": f"{kit.KIT}, section {corner.process} of "
+            "libs.tech/combined/sky130.lib.spice", "device": device.model, "corner": corner.name,
+            "process": corner.process, "temp_c": f"{corner.temp:g}", "finger_width_um": f"{grid.wf:g}",
+            "ngspice": version, "units": table.UNITS}
+    table.write(frame, table.path(stage, device.name, corner.name), meta)
+    plots.table(frame, stage / device.name / f"{corner.name}.png", f"{device.model} at {corner.name}, W {grid.wf:g} um")
+    for path in list(folder.glob("dc*.raw")) + list(folder.glob("noise*.txt")):
+        path.unlink()
+    return None, time.monotonic() - start
+
+
+def _write_csv(frame, path, header):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header + frame.to_csv(index=False, float_format="%.5g", lineterminator="\n"))

@@ -1,19 +1,21 @@
 # whittle
 
 whittle sizes the pixel front-ends of the platform's SKY130 work: a charge-sensitive amplifier (csa), a
-discriminator (disc) and a 4-bit threshold-trim DAC (trimdac), joined in the channel afe. It writes the
-xschem parameters and netlists, draws the layout with klayout.db from its own primitives, and hands the
-result to the machine's sign-off command. The plan is the project's architecture (specification in
+discriminator (disc) and a 4-bit threshold-trim DAC (trimdac), joined in the channel afe. It builds gm/ID
+tables and Pelgrom fits of the kit's transistors from batch ngspice (`whittle table`), writes the xschem
+parameters and netlists, draws the layout with klayout.db from its own primitives, and hands the result to
+the machine's sign-off command. The plan is the project's architecture (specification in
 `signoff/afe.limits.toml`, open items in `signoff/pending`).
 
 ## Set-up
 
     make          # the main job: netlists (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
     make test     # the tests (pytest)
+    make tables   # gm/ID tables of three devices at five corners and their Pelgrom fits (build/tables)
 
 Tools the project needs on PATH: ngspice, xschem, magic, netgen, klayout, and the sign-off command
-`signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, spicelib,
-jinja2, klayout and pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
+`signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, matplotlib,
+klayout and pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
 
 ## Sign-off
 

@@ -17,4 +17,4 @@ documents named.
 | DR-9 | jitter bench trnoise step and static check | jitter bench | not built |
 | DR-10 | `whittle check --mc 40` simulates mismatch only for offset, trim and DAC | test counting planned runs | not built: whittle check |
 | DR-11 | Cf in the 10.7 to 13.5 fF window, MIM corner factors applied | docs/csa.md (hand calculation at ss, cap high: +11.5 %, and at ff); pulse bench at ss, 66.0 mV/fC extracted | built (CF 10.13 fF drawn, 11.24 fF with the extracted in-out coupling) |
-| DR-12 | tables at the layout's finger width | one-point table check | not built: whittle table |
+| DR-12 | tables at the layout's finger width | `whittle table --wf` (default 1 um, the csa's core fingers) writes the width into each table; `tests/test_table.py::test_gm_id_and_id_w_against_a_direct_operating_point` holds table gm/ID and ID/W against a direct operating point of the same 1 um finger within 0.2 % (doc/table.md) | built |
