@@ -1,5 +1,5 @@
-"""The Pelgrom fit: against the kit's own VT mismatch parameter by hand, on synthetic pairs, and the extraction
-of VT and beta from known curves."""
+"""The Pelgrom fit against a hand calculation from the kit's own VT mismatch parameter and on synthetic pairs,
+and the extraction of VT and beta from known curves."""
 
 import math
 

@@ -16,6 +16,11 @@ K_T = 1.380649e-23 * 300.15
 GAMMA_NFET = 1.9  # the plan's check of the kit's nfet_01v8 at L = 0.5 um, tt, strong inversion
 
 
+def close(value, rel):
+    """Relative closeness alone: pytest.approx's default absolute 1e-12 would pass any two femtofarads."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 @pytest.fixture(scope="module")
 def direct(tmp_path_factory):
     """The one-point deck's printed values, loaded through the kit's .lib card."""
@@ -23,7 +28,7 @@ def direct(tmp_path_factory):
     text = (ROOT / "tests/cases/one_point.sp").read_text().replace("{lib}", str(library))
     log = spice.run(tmp_path_factory.mktemp("one_point"), text)
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log)}
-    assert len(values) == 14, log[-2000:]
+    assert len(values) == 15, log[-2000:]
     return values
 
 
@@ -39,17 +44,17 @@ def pfet(tables):
 
 def test_gm_id_and_id_w_against_a_direct_operating_point(direct, nfet, pfet):
     at_n = dict(L=0.5, VDS=0.9, VSB=0.3, VGS=0.7)
-    assert nfet.look_up("GM_ID", **at_n) == pytest.approx(direct["gm_n"] / direct["id_n"], rel=0.002)
-    assert nfet.look_up("ID_W", **at_n) == pytest.approx(direct["id_n"] / 1.0, rel=0.002)
+    assert nfet.look_up("GM_ID", **at_n) == close(direct["gm_n"] / direct["id_n"], 0.002)
+    assert nfet.look_up("ID_W", **at_n) == close(direct["id_n"] / 1.0, 0.002)
     at_p = dict(L=0.5, VDS=0.9, VSB=0.3, VGS=0.9)
-    assert pfet.look_up("GM_ID", **at_p) == pytest.approx(direct["gm_p"] / direct["id_p"], rel=0.002)
-    assert pfet.look_up("ID_W", **at_p) == pytest.approx(direct["id_p"] / 1.0, rel=0.002)
+    assert pfet.look_up("GM_ID", **at_p) == close(direct["gm_p"] / direct["id_p"], 0.002)
+    assert pfet.look_up("ID_W", **at_p) == close(direct["id_p"] / 1.0, 0.002)
 
 
 def test_interpolation_half_a_step_off_the_grid(direct, nfet):
     at = dict(L=0.5, VDS=0.9, VSB=0.3, VGS=0.7125)
-    assert nfet.look_up("ID", **at) == pytest.approx(direct["id_m"], rel=0.005)
-    assert nfet.look_up("GM_ID", **at) == pytest.approx(direct["gm_m"] / direct["id_m"], rel=0.005)
+    assert nfet.look_up("ID", **at) == close(direct["id_m"], 0.005)
+    assert nfet.look_up("GM_ID", **at) == close(direct["gm_m"] / direct["id_m"], 0.005)
 
 
 def test_capacitances_against_an_ac_simulation(direct, nfet, pfet):
@@ -57,19 +62,21 @@ def test_capacitances_against_an_ac_simulation(direct, nfet, pfet):
     the drain sees everything."""
     at_n = dict(L=0.5, VDS=0.9, VSB=0.3, VGS=0.7)
     at_p = dict(L=0.5, VDS=0.9, VSB=0.3, VGS=0.9)
-    assert nfet.look_up("CGG", **at_n) == pytest.approx(direct["cgg_n"], rel=0.02)
-    assert nfet.look_up("CDD", **at_n) == pytest.approx(direct["cdd_n"], rel=0.02)
-    assert pfet.look_up("CGG", **at_p) == pytest.approx(direct["cgg_p"], rel=0.02)
-    assert pfet.look_up("CDD", **at_p) == pytest.approx(direct["cdd_p"], rel=0.02)
+    assert nfet.look_up("CGG", **at_n) == close(direct["cgg_n"], 0.02)
+    assert not nfet.look_up("CGG", **at_n) - direct["overlap_n"] == close(direct["cgg_n"], 0.1), \
+        "without its overlaps CGG would miss the AC figure"
+    assert nfet.look_up("CDD", **at_n) == close(direct["cdd_n"], 0.02)
+    assert pfet.look_up("CGG", **at_p) == close(direct["cgg_p"], 0.02)
+    assert pfet.look_up("CDD", **at_p) == close(direct["cdd_p"], 0.02)
 
 
 def test_thermal_noise_against_4kt_gamma_gm(direct, nfet):
     at = dict(L=0.5, VDS=0.9, VSB=0.0, VGS=0.9)
     sth = nfet.look_up("STH", **at)
     hand = 4 * K_T * GAMMA_NFET * nfet.look_up("GM", **at)
-    assert sth == pytest.approx(hand, rel=0.2)
-    assert sth == pytest.approx(direct["onoise.m.xs.msky130_fd_pr__nfet_01v8.id"], rel=0.002)
-    assert nfet.look_up("SFL", **at) == pytest.approx(direct["onoise.m.xs.msky130_fd_pr__nfet_01v8.1overf"], rel=0.002)
+    assert sth == close(hand, 0.2)
+    assert sth == close(direct["onoise.m.xs.msky130_fd_pr__nfet_01v8.id"], 0.002)
+    assert nfet.look_up("SFL", **at) == close(direct["onoise.m.xs.msky130_fd_pr__nfet_01v8.1overf"], 0.002)
 
 
 def test_ss_tables_run_through_the_projects_runner(tables):
@@ -101,9 +108,9 @@ def test_deck_holds_one_instance_per_length_and_nested_sweeps():
 def test_lookup_at_the_grid_edges_returns_the_table_value(tables, nfet):
     frame = pd.read_csv(table.path(tables, "nfet_01v8", "tt"), comment="#")
     corner = frame[(frame.L == 1) & (frame.VSB == 0.3) & (np.isclose(frame.VDS, 1.8)) & (np.isclose(frame.VGS, 1.8))]
-    assert nfet.look_up("ID", L=1, VDS=1.8, VSB=0.3, VGS=1.8) == pytest.approx(corner["ID"].iloc[0], rel=1e-6)
+    assert nfet.look_up("ID", L=1, VDS=1.8, VSB=0.3, VGS=1.8) == close(corner["ID"].iloc[0], 1e-6)
     low = frame[(frame.L == 0.18) & (frame.VSB == 0) & (frame.VDS == 0) & (frame.VGS == 0)]
-    assert nfet.look_up("GDS", L=0.18, VDS=0, VSB=0, VGS=0) == pytest.approx(low["GDS"].iloc[0], rel=1e-6)
+    assert nfet.look_up("GDS", L=0.18, VDS=0, VSB=0, VGS=0) == close(low["GDS"].iloc[0], 1e-6)
 
 
 def test_lookup_inside_lies_between_its_neighbours(nfet):
@@ -257,6 +264,8 @@ def test_grid_checks():
                         (table.Grid(lengths=(0.5, 0.18)), "two or more rising values"),
                         (table.Grid(lengths=(0.14, 0.5)), "lengths must lie within 0.15 to 20"),
                         (table.Grid(lengths=(0.152, 0.5)), "off the 5 nm grid"),
+                        (table.Grid(lengths=(0.5, 20.005)), "lengths must lie within 0.15 to 20"),
+                        (table.Grid(vsb=(0.0, 1.85)), "VSB must lie within 0 to 1.8"),
                         (table.Grid(vsb=(0.0,)), "VSB 0 must be two or more"),
                         (table.Grid(wf=0.41), "under nfet_01v8's minimum 0.42 um")]:
         with pytest.raises(table.TableError) as error:

@@ -29,7 +29,7 @@ def whittle(tmp_path, *words, environment=None):
     (["--lengths", "0.5,x"], "lengths '0.5,x' is not a comma-separated list of numbers"),
     (["--vsb", "0"], "VSB 0 must be two or more rising values"),
     (["--wf", "0.3"], "finger width 0.3 um is under nfet_01v8's minimum 0.42 um"),
-    (["--pairs", "5"], "--pairs 5: a sigma needs 10 or more pairs"),
+    (["--pairs", "9"], "--pairs 9: a sigma needs 10 or more pairs"),
     (["--jobs", "0"], "--jobs 0: needs one worker or more"),
     (["--limits", "tests/cases/no_such_limits.toml"], "tests/cases/no_such_limits.toml: cannot be read"),
     (["--width", "1"], "unrecognized arguments: --width 1"),

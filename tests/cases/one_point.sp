@@ -50,9 +50,10 @@ let id_m = -i(vdm)
 let gm_m = @m.xm.msky130_fd_pr__nfet_01v8[gm]
 let id_p = i(vdp)
 let gm_p = @m.xp.msky130_fd_pr__pfet_01v8[gm]
+let overlap_n = @m.xn.msky130_fd_pr__nfet_01v8[cgso] + @m.xn.msky130_fd_pr__nfet_01v8[cgdo] + @m.xn.msky130_fd_pr__nfet_01v8[cgbo]
 let id_s = -i(vds)
 let gm_s = @m.xs.msky130_fd_pr__nfet_01v8[gm]
-print id_n gm_n id_m gm_m id_p gm_p id_s gm_s
+print id_n gm_n id_m gm_m id_p gm_p id_s gm_s overlap_n
 ac lin 1 1e6 1e6
 let cgg_n = -imag(i(vgn)) / (2 * pi * 1e6)
 let cdd_n = -imag(i(vdn2)) / (2 * pi * 1e6)

@@ -29,10 +29,12 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 |---|---|
 | xschem/ | schematics (csa.sch, afe.sch), the csa symbol, parameters (csa.tcl), xschemrc |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: parameter reader, layout primitives and cells (whittle/layout) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, plots, parameter reader, layout primitives and cells (whittle/layout) |
 | benches/ | ngspice decks that signoff runs (pulse, noise) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
-| tests/ | pytest; tests/faults/*.patch are the planted faults |
+| tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
+| benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
+| doc/ | the tables and Pelgrom fits (table.md), review cases (design_review.rst) |
 | docs/ | design notes (csa.md), the review table (review.md) |
 
 ## Other commands
@@ -41,11 +43,17 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
     make design    # copy build/gen/ to the committed cells/ (a developer's step, never CI's)
     make layout    # build/gds/{csa,afe}.gds from the committed parameters
     make signoff   # the sign-off alone
+    python3 -m whittle table --help          # the table command's options (doc/table.md)
+    python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
+
+`benchmarks/table_speed.py` builds nfet_01v8 at tt on the default grid both ways in one run and checks
+that the tables agree. At commit RUNCOMMIT on this 8-core machine (one ngspice at a time) whittle's one
+deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 
 ## CI
 
-`.ci/run` installs the Python packages, runs `make test`, rebuilds build/gen and the layout, runs the
-sign-off (PASS or OPEN pass) and prints signoff/pending last.
+`.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
+rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass) and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores. Measured: 5 min 13 s wall for `bash .ci/run` in a fresh clone with
 an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 46e16bb, 2026-12-20; its spec check takes
