@@ -47,7 +47,7 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
 
 `benchmarks/table_speed.py` builds nfet_01v8 at tt on the default grid both ways in one run and checks
-that the tables agree. At commit RUNCOMMIT on this 8-core machine (one ngspice at a time) whittle's one
+that the tables agree. At commit 9edaa85 on this 8-core machine (one ngspice at a time) whittle's one
 deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 
 ## CI
