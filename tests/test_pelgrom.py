@@ -101,5 +101,7 @@ def test_extract_fails_where_the_sweep_cannot_give_both():
         pelgrom.extract(gate, ekv(gate, 3.0, 200e-6), 1.0, 1.0)
     with pytest.raises(pelgrom.PelgromError, match="ends before VT \\+ 0.5 V"):
         pelgrom.extract(gate, ekv(gate, 1.5, 200e-6), 1.0, 1.0)
+    with pytest.raises(pelgrom.PelgromError, match="starts at or above"):
+        pelgrom.extract(gate, ekv(gate, -0.5, 200e-6), 1.0, 1.0)
     with pytest.raises(pelgrom.PelgromError, match="must rise"):
         pelgrom.extract(gate[::-1], ekv(gate, 0.5, 200e-6)[::-1], 1.0, 1.0)

@@ -149,6 +149,11 @@ def test_lookup_by_gm_id_round_trips_and_stops_at_its_reach(nfet):
     assert peak < 40
 
 
+def test_lookup_defaults_are_the_starter_kits(nfet):
+    assert nfet.look_up("ID_W", VGS=0.8) == nfet.look_up("ID_W", L=0.18, VDS=0.9, VSB=0, VGS=0.8)
+    assert nfet.look_up("VGS", GM_ID=12, L=1.0) == nfet.look_up("VGS", GM_ID=12, L=1.0, VDS=0.9, VSB=0)
+
+
 def test_lookup_needs_one_of_vgs_and_gm_id(nfet):
     with pytest.raises(table.TableError, match="one of VGS and GM_ID"):
         nfet.look_up("ID", L=0.5, VDS=0.9, VSB=0)

@@ -22,6 +22,8 @@ def whittle(tmp_path, *words, environment=None):
 @pytest.mark.parametrize("words, message", [
     (["--devices", "nfet_nokit"], "unknown device 'nfet_nokit'"),
     (["--corners", "tt,xx"], "unknown corner 'xx'; signoff/afe.limits.toml has tt, ss, ff, sf, fs"),
+    (["--corners", "tt,ss,tt"], "a corner is named twice: tt,ss,tt"),
+    (["--devices", "nfet_01v8,pfet_01v8,nfet_01v8"], "a device is named twice"),
     (["--vgs-step", "0.03"], "VGS step 0.03 V must lie in (0, 0.025] V"),
     (["--vds-step", "0.06"], "VDS step 0.06 V must lie in (0, 0.05] V"),
     (["--lengths", "0.1,0.5"], "lengths must lie within 0.15 to 20"),

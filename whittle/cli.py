@@ -69,6 +69,9 @@ def run_table(arguments):
     for name in names:
         if name not in known:
             raise kit.KitError(f"unknown corner {name!r}; {arguments.limits} has {', '.join(known)}")
+    for what, listed in (("device", arguments.devices.split(",")), ("corner", names)):
+        if len(set(listed)) != len(listed):
+            raise kit.KitError(f"a {what} is named twice: {','.join(listed)}")
     if "tt" not in known:
         raise kit.KitError(f"{arguments.limits} has no corner tt for the Monte Carlo pairs")
     grid = table.Grid(_numbers(arguments.lengths, "lengths"), arguments.vgs_step, arguments.vds_step,
@@ -78,8 +81,9 @@ def run_table(arguments):
         raise table.TableError(f"--pairs {arguments.pairs}: a sigma needs 10 or more pairs")
     if arguments.jobs < 1:
         raise table.TableError(f"--jobs {arguments.jobs}: needs one worker or more")
-    for name in set(names) | {"tt"}:
-        kit.model_lines(known[name], mismatch=name == "tt")
+    for name in names:
+        kit.model_lines(known[name])
+    kit.model_lines(known["tt"], mismatch=True)
     version = spice.version()
 
     out = arguments.out

@@ -81,12 +81,13 @@ def extract(vgs, current, width, length):
     if np.any(np.diff(vgs) <= 0) or current.shape != vgs.shape:
         raise PelgromError("the gate sweep must rise and match the current's length")
     above = np.flatnonzero(current >= level)
-    if len(above) == 0 or above[0] == 0:
+    if len(above) == 0:
         raise PelgromError(f"ID never crosses {level:.3g} A inside the sweep (W {width:g}, L {length:g} um)")
     k = above[0]
-    low, high = math.log(current[k - 1]) if current[k - 1] > 0 else None, math.log(current[k])
-    if low is None:
-        raise PelgromError(f"ID is not positive below the threshold (W {width:g}, L {length:g} um)")
+    if k == 0 or current[k - 1] <= 0:
+        raise PelgromError(f"ID starts at or above {level:.3g} A, or is not positive below it "
+                           f"(W {width:g}, L {length:g} um)")
+    low, high = math.log(current[k - 1]), math.log(current[k])
     vt = vgs[k - 1] + (math.log(level) - low) / (high - low) * (vgs[k] - vgs[k - 1])
     if vt + WINDOW[1] > vgs[-1]:
         raise PelgromError(f"the sweep ends before VT + {WINDOW[1]} V (VT {vt:.3f} V, W {width:g}, L {length:g} um)")

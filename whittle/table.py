@@ -295,10 +295,14 @@ class Table:
             raise TableError(f"{path}: columns {','.join(frame.columns)[:80]} are not the table's")
         return cls(meta, frame, path)
 
-    def look_up(self, column, *, L, VDS, VSB, VGS=None, GM_ID=None):
+    def look_up(self, column, *, L=None, VDS=None, VSB=None, VGS=None, GM_ID=None):
         """A column at (L, VDS, VSB) and a gate voltage, or at a gm/ID on the strong-inversion side of the
-        gm/ID peak (as the gm/ID starter kit's look_up does). VGS or GM_ID may be an array; column "VGS" with
-        GM_ID gives the gate voltage. An axis off the grid raises TableError naming the axis and its range."""
+        gm/ID peak, as the gm/ID starter kit's look_up does (L defaults to the shortest, VDS to half the
+        largest, VSB to the lowest). VGS or GM_ID may be an array; column "VGS" with GM_ID gives the gate
+        voltage. An axis off the grid raises TableError naming the axis and its range."""
+        L = self.axes["L"][0] if L is None else L
+        VDS = self.axes["VDS"][-1] / 2 if VDS is None else VDS
+        VSB = self.axes["VSB"][0] if VSB is None else VSB
         if (VGS is None) == (GM_ID is None):
             raise TableError("look_up takes one of VGS and GM_ID")
         names = BASE + DERIVED + ("VGS",)

@@ -96,7 +96,8 @@ manner of the starter kit's `look_up`:
     nfet.look_up("ID_W", L=0.5, VDS=0.9, VSB=0, GM_ID=10)    # 8.03e-06 A/um
     nfet.look_up("VGS", L=0.5, VDS=0.9, VSB=0, GM_ID=10)     # 0.812 V
 
-L, VSB and VDS are interpolated linearly between grid points, and VGS by a monotone cubic (PCHIP). A
+As in the starter kit, L defaults to the shortest length, VDS to half the largest and VSB to the
+lowest. L, VSB and VDS are interpolated linearly between grid points, and VGS by a monotone cubic (PCHIP). A
 point that lies on the grid uses that grid point alone. By gm/ID, the lookup works on the part of the
 curve from its peak towards strong inversion. Where that part is not monotonic it takes the highest
 gate voltage at which gm/ID falls through the value. The kit's pfet_01v8 at L = 0.15 um shows such a
