@@ -55,6 +55,7 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
 rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass) and prints signoff/pending last.
 
-Time budget: 60 minutes on 2 cores. Measured: 5 min 13 s wall for `bash .ci/run` in a fresh clone with
-an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 46e16bb, 2026-12-20; its spec check takes
-247 s, most of it in the 40 mismatch samples of the pulse bench on the extracted netlist).
+Time budget: 60 minutes on 2 cores. Measured: 5 min 55 s wall for `bash .ci/run` in a fresh clone with
+an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 9c23227, 2026-12-20). Of that, `make test`
+(145 tests) takes about 1 minute, `make tables` 146 s, and the sign-off's spec check 128 s, most of it
+in the 40 mismatch samples of the pulse bench on the extracted netlist.

@@ -82,8 +82,8 @@ L = 0.15 um. pfets are simulated with negative voltages and tabled as magnitudes
 
 ngspice's BSIM4 reports intrinsic capacitances without the overlaps. In the one-point check below
 (nfet, L = 0.5 um, VGS = 0.7 V) the overlaps are 0.49 fF of the 2.76 fF that an AC drive of the gate
-sees, so the intrinsic value alone would put gm/Cgg 22 % high.
-GM_ID is left empty at VDS = 0, where the drain current is numerical residue (1e-30 A) of either sign.
+sees, so the intrinsic value alone would put gm/Cgg 22 % high. GM_ID is left empty at VDS = 0, where
+the drain current is numerical residue (1e-30 A) of either sign.
 
 ## Looking values up
 
@@ -97,16 +97,17 @@ manner of the starter kit's `look_up`:
     nfet.look_up("VGS", L=0.5, VDS=0.9, VSB=0, GM_ID=10)     # 0.812 V
 
 As in the starter kit, L defaults to the shortest length, VDS to half the largest and VSB to the
-lowest. L, VSB and VDS are interpolated linearly between grid points, and VGS by a monotone cubic (PCHIP). A
-point that lies on the grid uses that grid point alone. By gm/ID, the lookup works on the part of the
-curve from its peak towards strong inversion. Where that part is not monotonic it takes the highest
-gate voltage at which gm/ID falls through the value. The kit's pfet_01v8 at L = 0.15 um shows such a
-case. At VDS = 0.9 V its gm/ID falls to 14.0 at VGS = 0.35 V, rises to 15.1 at 0.56 V, and only then
-falls for good, so a request for 14.5 gives 0.63 V. A request off the grid fails
-and names the axis and its range, for example `L = 4.5 um is outside the table's grid (0.15 to 4 um)`,
-and a gm/ID beyond the curve's reach fails with the reach. Nothing is extrapolated. A missing table
-says to run `whittle table`, and a table whose header, columns, values or grid are damaged does not
-load.
+lowest. L, VSB and VDS are interpolated linearly between grid points, and VGS by a monotone cubic
+(PCHIP). A point that lies on the grid uses that grid point alone. By gm/ID, the lookup works on the
+part of the curve from its peak towards strong inversion. Where that part is not monotonic it takes
+the highest gate voltage at which gm/ID falls through the value. The kit's pfet_01v8 at L = 0.15 um
+shows such a case. At VDS = 0.9 V its gm/ID falls to 14.0 at VGS = 0.35 V, rises to 15.1 at 0.56 V,
+and only then falls for good, so a request for 14.5 gives 0.63 V.
+
+A request off the grid fails and names the axis and its range, for example `L = 4.5 um is outside
+the table's grid (0.15 to 4 um)`, and a gm/ID beyond the curve's reach fails with the reach. Nothing
+is extrapolated. A missing table says to run `whittle table`, and a table whose header, columns,
+values or grid are damaged does not load.
 
 At L = 0.5 um, VDS = 0.9 V, VSB = 0 and gm/ID = 10, the `make tables` run of commit 045d26c on 2 cores
 gives:
@@ -156,7 +157,9 @@ does to the slope through mobility degradation and velocity saturation. It stays
 ## Checks
 
 These checks run in `make test` on a small table set that the tests build through the command itself
-(nfet_01v8 and pfet_01v8 at tt and ss, L = 0.18, 0.5 and 1 um, VSB = 0 and 0.3 V, 100 pairs).
+(nfet_01v8 and pfet_01v8 at tt and ss, L = 0.18, 0.5 and 1 um, VSB = 0 and 0.3 V, 100 pairs). The
+figures below come from that table set and tests/cases/one_point.sp, run with the tests' own command
+lines at commit 9c23227.
 
 | check | second source | at | found |
 |---|---|---|---|
@@ -176,6 +179,7 @@ on curves that rise again, every damaged or missing table, and each kind of bad 
 ## Speed
 
 On 2 cores (`taskset -c 4,5`), `make tables` at commit 045d26c took 2 min 24 s for the 15 tables and
-the three Pelgrom netlists. A table run takes 13 to 15 s, most of it in the loop of noise analyses, and
-a Pelgrom netlist 20 to 25 s. `benchmarks/table_speed.py` sets this against the way without whittle: one `.lib`
-start per length and VSB on the same grid, for nfet_01v8 at tt. The README gives its ratio and the run.
+the three Pelgrom netlists. A table run takes 13 to 15 s, most of it in the loop of noise analyses,
+and a Pelgrom netlist 20 to 25 s. `benchmarks/table_speed.py` sets this against the way without
+whittle, which is one `.lib` start per length and VSB on the same grid, here for nfet_01v8 at tt. The
+README gives its ratio and the run.
