@@ -57,5 +57,5 @@ rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass) and pri
 
 Time budget: 60 minutes on 2 cores. Measured: 5 min 55 s wall for `bash .ci/run` in a fresh clone with
 an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 9c23227, 2026-12-20). Of that, `make test`
-(145 tests) takes about 1 minute, `make tables` 146 s, and the sign-off's spec check 128 s, most of it
+(145 tests) takes 44 s, `make tables` 146 s, and the sign-off's spec check 128 s, most of it
 in the 40 mismatch samples of the pulse bench on the extracted netlist.
