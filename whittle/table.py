@@ -158,20 +158,15 @@ def build(device, corner, grid, folder, models=None):
         if len(noise) != points:
             raise spice.SpiceError(f"{folder / f'noise{k}.txt'}: {len(noise)} noise points, the grid has {points}")
         for index, length in enumerate(lengths):
-            instance = f"@m.x{index}.m{device.model}"
 
             def op(name):
-                key = f"{instance}[{name}]"
-                found = dc.get(key, dc.get(f"v({key})"))
-                if found is None:
-                    raise spice.SpiceError(f"{folder / f'dc{k}.raw'}: no vector {key}")
-                return found
+                return _vector(dc, folder / f"dc{k}.raw", f"@m.x{index}.m{device.model}[{name}]")
 
             vth = op("vth")
             columns = {
                 "L": np.full(points, length), "W": np.full(points, grid.wf),
                 "VGS": np.tile(vgs, len(vds)), "VDS": np.repeat(vds, len(vgs)), "VSB": np.full(points, vsb),
-                "ID": sign * _vector(dc, f"i(vs{index})", folder), "GM": op("gm"), "GDS": op("gds"),
+                "ID": sign * _vector(dc, folder / f"dc{k}.raw", f"i(vs{index})"), "GM": op("gm"), "GDS": op("gds"),
                 "GMB": op("gmbs"), "CGG": op("cgg") + op("cgso") + op("cgdo") + op("cgbo"),
                 "CGS": op("cgso") - op("cgs"), "CGD": op("cgdo") - op("cgd"),
                 "CDD": op("cdd") + op("cgdo") + op("capbd"),
@@ -193,17 +188,18 @@ def _noise_names(path):
     return words[1:]
 
 
-def _vector(plot, name, folder):
-    if name not in plot:
-        raise spice.SpiceError(f"{folder}: no vector {name} in the sweep")
-    return plot[name]
+def _vector(plot, path, name):
+    """A vector of the sweep; ngspice writes some device values as voltages, v(@...)."""
+    found = plot.get(name, plot.get(f"v({name})"))
+    if found is None:
+        raise spice.SpiceError(f"{path}: no vector {name}")
+    return found
 
 
 def _sweep_is_grid(path, dc, sign, vgs, vds):
-    gate, drain = dc.get("v(g)", dc.get("g")), dc.get("v(d)", dc.get("d"))
-    if gate is None or drain is None or len(gate) != len(vgs) * len(vds):
-        raise spice.SpiceError(f"{path}: the sweep has {0 if gate is None else len(gate)} points, "
-                               f"the grid {len(vgs) * len(vds)}")
+    gate, drain = _vector(dc, path, "v(g)"), _vector(dc, path, "v(d)")
+    if len(gate) != len(vgs) * len(vds):
+        raise spice.SpiceError(f"{path}: the sweep has {len(gate)} points, the grid {len(vgs) * len(vds)}")
     if not (np.allclose(sign * gate, np.tile(vgs, len(vds)), atol=1e-6)
             and np.allclose(sign * drain, np.repeat(vds, len(vgs)), atol=1e-6)):
         raise spice.SpiceError(f"{path}: the sweep's points are not the grid's")
