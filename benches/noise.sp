@@ -1,7 +1,7 @@
 * noise: equivalent noise charge at the discriminator input (csa_out), 100 fF detector
 * enc_e = rms output noise from 1 kHz to 10 GHz over the step per electron of a 2 fC pulse.
 * The runner (signoff, or whittle check) supplies models, corner, temperature, {vdd} and the cells.
-.param iref_a = 0.7u   $ reference current drawn from the iref port (docs/csa.md)
+.param iref_a = 0.7u   $ reference current drawn from the iref port (doc/csa.md)
 .param vbl_v = 0.6     $ baseline voltage port
 .param qin = 2f        $ test charge
 .param tq = 1n         $ length of the charge pulse

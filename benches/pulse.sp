@@ -1,7 +1,7 @@
 * pulse: the channel's response to 2 fC through a 100 fF detector, and the CSA's supply power
 * Electrons are collected: the charge into the input is negative and csa_out rises.
 * The runner (signoff, or whittle check) supplies models, corner, temperature, {vdd} and the cells.
-.param iref_a = 0.7u   $ reference current drawn from the iref port (docs/csa.md)
+.param iref_a = 0.7u   $ reference current drawn from the iref port (doc/csa.md)
 .param vbl_v = 0.6     $ baseline voltage port
 .param qin = 2f        $ test charge
 .param tq = 1n         $ length of the charge pulse

@@ -1,42 +1,186 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from the second review of the plan (issue 5) that held, each with the shortest run that showed
-it and what the project did. The first review's findings (DR-1 to DR-12) are in docs/review.md.
+This is the project's one review table. It holds the findings of the plan's review (DR-1 to DR-12),
+the two cases of the second review (issue 5) and the second round of the plan's review, held after the
+csa was signed off (DR-13 to DR-18). Each row gives the failing case, how serious it is, what the
+project did about it, and the test or run that shows the fix holds. A row whose part is not built yet
+names the part that will build it.
+
+We grade severity by what the case would do to a signed-off channel. A high case lets a row pass
+while the channel fails, or lets a planted fault go uncaught. A medium case costs a check its budget,
+mispredicts a size or stops a run. A low case blocks the flow without a wrong figure. The plan's
+review grades DR-13 to DR-18 itself, and we keep its grades.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 30 27 27
+
+   * - case
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - shown by
+   * - DR-1
+     - high
+     - The trim bench took the threshold from each sample's own pulse, so the CSA's baseline mismatch
+       cancelled out of the threshold spread.
+     - One threshold voltage per corner for all samples, from the nominal run, with a fixed 0.5 fC
+       target. Not built yet. The trim bench will build it.
+     - The trim bench and a test that shifts one sample's baseline by 10 mV (with the trim bench).
+   * - DR-2
+     - high
+     - The DAC rows had mismatch samples but no corners, so they ran at tt alone.
+     - The locked rows dac_dnl and dac_monotonic list all five corners. The dac bench is not built yet.
+       The trim DAC's part will build it.
+     - signoff's lock check holds the rows. The dac bench's spec log, with the trim DAC.
+   * - DR-3
+     - high
+     - Benches that probe inner nets give void runs under a layout fault, so no such fault is caught.
+     - csa_out is a port of afe, labelled on metal in the top cell, and the benches probe ports only.
+       Built for the csa. The disc and trim DAC faults follow their cells.
+     - ``tests/test_layout.py::test_afe_ports_are_labelled_on_metal``. The faults check of
+       ``signoff run signoff/afe.toml`` fails feedback_cap_doubled's sensitivity row with a figure
+       (doc/csa.md).
+   * - DR-4
+     - low
+     - While a cell is undrawn signoff asks for a ROW/schematic pending row, which the locked list
+       seemed to forbid.
+     - None needed. The lock admits such rows. The csa was drawn in the same change, so none stands.
+     - ``signoff run signoff/afe.toml --only lock`` gave LOCK PASS with ``afe:spec:enc/schematic``
+       on signoff/pending (commit a9325dc).
+   * - DR-5
+     - high
+     - The generators wrote into the committed paths, so the rebuilt check compared each file with
+       itself and a stale netlist would be signed off.
+     - Generators write only under build/gen/. The rebuilt check compares cells/\*.spice with the
+       rebuilt netlists, which hold ``.subckt NAME`` and no sch_path line. design/ follows
+       ``whittle size afe``.
+     - ``tests/test_netlist.py``. The planted fault stale_netlist changes one size in xschem/csa.tcl
+       and fails the rebuilt check (``signoff run signoff/afe.toml --only faults``).
+   * - DR-6
+     - high
+     - A trim DAC that feeds one load cannot trim the samples whose offset lies on the other side.
+     - Each bit steers its current to one load or the other, so I(outp) - I(outn) = (2 code - 15) Iu.
+       Not built yet. The trim DAC's part will build it.
+     - The dac bench, with codes 7 and 8 on both sides of zero.
+   * - DR-7
+     - high
+     - Only the csa had RC extraction, so the channel rows never ran on resistors.
+     - ``parasitics = "rc"`` for every cell, and the channel rows name afe.
+     - signoff's pex report for afe (133.1 fF, 589 resistors in the run of doc/csa.md), which the rows
+       simulate.
+   * - DR-8
+     - medium
+     - Searching each sample's trim code by transients costs about 51 minutes on 2 cores.
+     - The trip point by one .op per code and one pulse per sample. Not built yet. The trim bench will
+       build it.
+     - The trim bench's run count in its log.
+   * - DR-9
+     - medium
+     - The jitter bench at a 50 ps noise step takes 7 to 10 minutes a corner.
+     - The noise step at 1/(32 f-3dB) of the CSA and pulses 150 ns apart. Not built yet. The jitter
+       bench will build it.
+     - The jitter bench's static check against .noise and its cost per corner.
+   * - DR-10
+     - medium
+     - ``whittle check --mc 40`` ran every bench for every sample, past five hours on 2 cores.
+     - Samples only for the mismatch figures. Not built yet. ``whittle check`` will build it.
+     - A test that counts the runs ``whittle check`` plans.
+   * - DR-11
+     - high
+     - A Cf of 17.6 fF or more fails the sensitivity row at ss, where the kit's MIM is 11.5 % high.
+     - CF drawn at 10.13 fF, 11.24 fF with the extracted coupling, inside the 10.7 to 13.5 fF window.
+       Built for the csa. The prediction with MIM corner factors comes with ``whittle size afe``.
+     - The pulse bench at ss on the extracted afe (66.0 mV/fC) and the Cf window in doc/csa.md.
+   * - DR-12
+     - medium
+     - Tables taken at one reference width mispredict the drain current at another finger width.
+     - Tables are taken at the layout's finger width (``whittle table --wf``, default 1 um).
+     - ``tests/test_table.py::test_gm_id_and_id_w_against_a_direct_operating_point`` (doc/table.md).
+   * - case 1
+     - high
+     - Two Krummenacher networks, one on each gate of the inverter core, leave its current undefined.
+     - The csa has one network, on the NMOS gate. The PMOS gate is biased from the reference mirror
+       through a pseudo-resistor, which sets the current.
+     - ``tests/test_review_cases.py`` runs the case deck below. The project's row csa_core_mismatch
+       holds the CSA's power in 40 mismatch samples.
+   * - case 2
+     - high
+     - The jitter bench's noise sources stand for the CSA alone, so the discriminator's own noise is
+       left out.
+     - A second source for the discriminator's input-referred noise, sized from its .noise at the trip
+       point. Not built yet. The jitter bench will build it.
+     - ``whittle:jitter:disc_noise`` on signoff/pending until the jitter bench shows it.
+   * - DR-13
+     - high
+     - The CSA's baseline spreads about 950 e- at ss, which a 4-bit trim cannot bring to 60 e-.
+     - The threshold budget of the architecture, split between the CSA baseline and the disc offset.
+       Not built yet. ``whittle size afe`` and the baseline row will build it.
+     - The project's baseline and disc offset rows (40 samples at tt, ss and ff), and the trim bench.
+   * - DR-14
+     - high
+     - Jitter on the extracted afe reaches 81 ps at ss before the disc's load and own noise.
+     - The jitter budget on the extracted netlist with the disc's input load. Not built yet.
+       ``whittle size afe`` and the jitter bench will build it.
+     - The extracted jitter bench at five corners, and the prediction against it.
+   * - DR-15
+     - medium
+     - trnoise does not repeat under a fixed seed, so a met jitter row would fail CI at random.
+     - trrandom sources and a pulse count with three standard errors inside the margin. Not built yet.
+       The jitter bench will build it.
+     - Two runs of the jitter bench with equal jitter_ps.
+   * - DR-16
+     - medium
+     - A threshold taken from the schematic sits about 500 e- high on the extracted netlist.
+     - The trim bench takes the threshold from a nominal 0.5 fC pulse on the same netlist. Not built
+       yet. The trim bench will build it.
+     - The trim bench's log and a test against the pulse bench at tt.
+   * - DR-17
+     - medium
+     - The kit's ss models stop in .op on a BSIM4 check (Pclm < 0) with only ``set ngbehavior=hsa``.
+     - Every ngspice run that the project starts writes ``set num_threads=1``, ``set ngbehavior=hsa``
+       and ``set ng_nomodcheck`` into its .spiceinit (whittle/spice.py).
+     - ``tests/test_review_cases.py::test_csa_operating_point_at_ss_through_the_projects_runner``.
+   * - DR-18
+     - medium
+     - An AC-coupled disc input misses the jitter share and lets the baseline drift with the hit rate.
+     - The disc stays DC-coupled to csa_out. Not built yet. The discriminator's part will build it.
+     - The baseline row and the jitter row on the extracted afe.
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------
 
 The plan biased each gate of the AC-coupled inverter core with its own Krummenacher network. Both
-networks integrate onto a gate, so each drives the output to its own reference plus its own offset;
-nothing fixes the current through the core. The case held.
+networks integrate onto a gate, so each drives the output to its own reference plus its own offset,
+and nothing fixes the current through the core.
 
-Shown by ``cd docs/cases && ngspice -b two_networks.sp`` (sky130A tt, 27 C): the plan's two-network
-core with references offset by 0 and by +-3 mV.
+The case deck tests/cases/two_networks.sp holds the plan's two-network core and offsets the two
+references by 0 and by 3 mV either way. ``tests/test_review_cases.py`` runs it at tt and 27 C through
+the project's runner and holds each current below to within a factor of 10. These are the figures of
+its run at commit 15e30f4 plus this change.
 
 =====================  ==========================  ===================
 offsets (A, B)         output (V)                  MN1 drain current
 =====================  ==========================  ===================
-0, 0                   0.551                       1.57 uA
+0 mV, 0 mV             0.551                       1.57 uA
 +3 mV, -3 mV           0.551                       2.0 nA (starved)
 -3 mV, +3 mV           0.551                       47 uA (flooded)
 =====================  ==========================  ===================
 
-What the csa does instead: one Krummenacher network, on the NMOS gate (the input), sets the output
-level and discharges Cf; the PMOS gate is biased from the reference diode MPREF through the
-pseudo-resistor MPR (about 100 MOhm, set by MPD at the current Ib of MND), so MP1 mirrors MPREF and
-fixes the core current. The project's own row ``csa_core_mismatch`` in signoff/afe.toml holds the
-CSA's supply power between 9 and 30 uW in each of 40 mismatch samples at tt, on the extracted
-netlist; docs/csa.md gives the spread of the run that made it.
+The csa does it differently. Its one Krummenacher network sits on the NMOS gate, which is the input.
+It sets the output level and discharges CF. The PMOS gate is biased from the reference diode MPREF
+through the pseudo-resistor MPR (about 100 MOhm, set by MPD at the current Ib of MND), so MP1 mirrors
+MPREF and fixes the core current. The project's row ``csa_core_mismatch`` in signoff/afe.toml holds
+the CSA's supply power between 9 and 30 uW in each of 40 mismatch samples at tt on the extracted
+netlist, and doc/csa.md gives the spread of the run that made it.
 
 Case 2: the jitter figure leaves out the discriminator's own noise
 ------------------------------------------------------------------
 
-An ngspice transient carries no device noise, so trnoise sources sized from the CSA's .noise stand
-for the CSA alone; the discriminator's pair, load and gain stage would be noiseless in the jitter
-bench. The case holds for the plan by reasoning; nothing is built yet to simulate it (no
-discriminator, no jitter bench). The rule for the bench when it is built: add a trnoise source for
-the discriminator's input-referred noise, sized from a .noise run of the discriminator biased at its
-trip point, measure crossing times at the discriminator's output, and use the same term in
-jitter_calc_ps. It stands on signoff/pending as ``whittle:jitter:disc_noise`` and in the reason of
-``afe:spec:jitter``.
+An ngspice transient carries no device noise, so noise sources sized from the CSA's .noise stand for
+the CSA alone. The discriminator's pair, load and gain stage would be noiseless in the jitter bench.
+The case holds for the plan by reasoning. Nothing is built yet to simulate it, since there is neither
+a discriminator nor a jitter bench. When the bench is built it adds a source for the discriminator's
+input-referred noise, sized from a .noise run of the discriminator biased at its trip point. It
+measures crossing times at the discriminator's output and uses the same term in jitter_calc_ps.

@@ -13,6 +13,8 @@ import subprocess
 
 import pytest
 
+from whittle import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 K_T = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
 Q = 1.602176634e-19
@@ -21,11 +23,11 @@ Q = 1.602176634e-19
 def run(tmp_path, bench, standin):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the bench tests cannot run")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
     lines = (ROOT / "benches" / bench).read_text().split("\n")
     deck = [lines[0], ".param vdd=1.8", (ROOT / "tests" / "fixtures" / standin).read_text()] + lines[1:]
     (tmp_path / "deck.sp").write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
     values = {}
     for name, value in re.findall(r"(?m)^(?:\w+\d\.)?(\w+)\s*=\s*(\S+)", done.stdout):

@@ -1,4 +1,4 @@
-# csa first-cut sizes (um), from the hand calculation and scratch simulations in docs/csa.md.
+# csa first-cut sizes (um), from the hand calculation and scratch simulations in doc/csa.md.
 # `whittle size afe` will write this file; until then it is the source that xschem and the layout read.
 # W is a device's total width; *_nf its fingers (W / nf per finger).
 array set csa {

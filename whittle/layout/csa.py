@@ -1,4 +1,4 @@
-"""Layout of csa, the charge-sensitive amplifier (docs/csa.md), from the sizes in xschem/csa.tcl.
+"""Layout of csa, the charge-sensitive amplifier (doc/csa.md), from the sizes in xschem/csa.tcl.
 
 The devices and nets are those of xschem/csa.sch; LVS holds the two equal. nfets in one row below a
 channel of met1 tracks, pfets above it in two nwells: vdd for most, iref for the pseudo-resistor pair

@@ -1,6 +1,6 @@
-* issue 5, case 1: a cascoded inverter CSA whose two gates are each set by a Krummenacher network
-* (the plan before the fix). Offsets of +-3 mV between the networks' references starve or flood the core.
-* Run with PDK_ROOT set: cd docs/cases && ngspice -b two_networks.sp (.spiceinit there sets hsa)
+* review case 1 of issue 5: a cascoded inverter csa whose two gates each hold a Krummenacher network
+* This is the plan before the fix, kept as a test input. The references of the two networks are offset
+* by +da and -da, and the core current then depends on a few millivolts between them.
 .subckt csa2 vdd vss in out iref vbla vblb
 XMPref iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1
 XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.18 nf=4
@@ -13,13 +13,15 @@ XMPa vcn iref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1
 XMNcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 XMNb vcp vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 XMPcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1
-* network A (PMOS pair, NMOS mirror) on the NMOS gate
+
+* network A, PMOS pair and NMOS mirror, on the NMOS gate
 XMPkt kt iref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1
 XMPk1 km out kt vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 XMPk2 in vbla kt vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 XMNk3 km km vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 XMNk4 in km vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
-* network B (NMOS pair, PMOS mirror) on the PMOS gate
+
+* network B, NMOS pair and PMOS mirror, on the PMOS gate
 XMNbt bt vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1
 XMNb1 bm out bt vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 XMNb2 inp vblb bt vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
@@ -27,22 +29,25 @@ XMPb3 bm bm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 XMPb4 inp bm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 .ends
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param da=3m db=-3m
+.lib "{lib}" tt
+.temp 27
+.param da=0 db={-da}
 Vdd vdd 0 1.8
 Iref iref 0 0.7u
 Vbla vbla 0 {0.55+da}
 Vblb vblb 0 {0.55+db}
 Cdet in 0 100f
 X1 vdd 0 in out iref vbla vblb csa2
+
 .control
-set num_threads=1
-foreach d 0 0.003 -0.003
-  alterparam da = $d
-  alterparam db = -$d
+foreach offset 0 3m -3m
+  alterparam da = $offset
   reset
   op
-  print v(out) @m.x1.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let out_v = v(out)
+  let mn1_id = @m.x1.xmn1.msky130_fd_pr__nfet_01v8[id]
+  echo offset = $offset
+  print out_v mn1_id
 end
 .endc
 .end

@@ -34,8 +34,7 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
-| doc/ | the tables and Pelgrom fits (table.md), review cases (design_review.rst) |
-| docs/ | design notes (csa.md), the review table (review.md) |
+| doc/ | the csa's design notes (csa.md), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
 
 ## Other commands
 
