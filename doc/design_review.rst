@@ -56,8 +56,9 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - Generators write only under build/gen/. The rebuilt check compares cells/\*.spice with the
        rebuilt netlists, which hold ``.subckt NAME`` and no sch_path line. design/ follows
        ``whittle size afe``.
-     - ``tests/test_netlist.py``. The planted fault stale_netlist changes one size in xschem/csa.tcl
-       and fails the rebuilt check (``signoff run signoff/afe.toml --only faults``).
+     - ``tests/test_netlist.py``. The planted fault stale_netlist changes MN1's width in
+       xschem/csa.tcl, and the rebuilt check fails on it (cells/afe.spice differs) in
+       ``signoff run signoff/afe.toml --only faults`` at commit 91c4f10.
    * - DR-6
      - high
      - A trim DAC that feeds one load cannot trim the samples whose offset lies on the other side.
@@ -157,8 +158,8 @@ and nothing fixes the current through the core.
 
 The case deck tests/cases/two_networks.sp holds the plan's two-network core and offsets the two
 references by 0 and by 3 mV either way. ``tests/test_review_cases.py`` runs it at tt and 27 C through
-the project's runner and holds each current below to within a factor of 10. These are the figures of
-its run at commit 15e30f4 plus this change.
+the project's runner and holds each current below to within a factor of 10. The figures are those of
+its run at commit 91c4f10.
 
 =====================  ==========================  ===================
 offsets (A, B)         output (V)                  MN1 drain current
