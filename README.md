@@ -9,7 +9,7 @@ the machine's sign-off command. The plan is the project's architecture (specific
 
 ## Set-up
 
-    make          # the main job: netlists (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
+    make          # the main job: netlists and pictures (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
     make test     # the tests (pytest)
     make tables   # gm/ID tables of three devices at five corners and their Pelgrom fits (build/tables)
 
@@ -27,21 +27,22 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 
 | path | what |
 |---|---|
-| xschem/ | schematics (csa.sch, afe.sch), the csa symbol, parameters (csa.tcl), xschemrc |
+| xschem/ | schematics drawn with wires (csa.sch, afe.sch), the csa symbol, parameters (csa.tcl), xschemrc |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, plots, parameter reader, layout primitives and cells (whittle/layout) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
 | benches/ | ngspice decks that signoff runs (pulse, noise) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
-| doc/ | the csa's design notes (csa.md), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
+| doc/ | the csa's design notes (csa.md) with the schematics' pictures (*_schematic.svg, committed, generated), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
 
 ## Other commands
 
-    make netlist   # build/gen/cells/{csa,afe}.spice from xschem
-    make design    # copy build/gen/ to the committed cells/ (a developer's step, never CI's)
-    make layout    # build/gds/{csa,afe}.gds from the committed parameters
-    make signoff   # the sign-off alone
+    make netlist     # build/gen/cells/{csa,afe}.spice from xschem
+    make schematics  # build/gen/doc/{csa,afe}_schematic.svg, xschem's pictures of the schematics
+    make design      # copy build/gen/ to the committed cells/ and doc/ (a developer's step, never CI's)
+    make layout      # build/gds/{csa,afe}.gds from the committed parameters
+    make signoff     # the sign-off alone
     python3 -m whittle table --help          # the table command's options (doc/table.md)
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
 

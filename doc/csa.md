@@ -7,6 +7,16 @@ feedback, constant-current discharge and time over threshold).
 
 ## Circuit
 
+The picture below is xschem/csa.sch as `make schematics` exports it. The core stack stands in the
+middle, MP1 and MP2 over MN2 and MN1, with the input on the left and the output on the right. CF
+closes the loop above the core and the Krummenacher network closes it below. The reference and the
+cascode bias sit on the left and reach the core through four bias nets named by label (vcn, vcp, vgr
+and kx). Every other net is a drawn wire. The internal nodes n1, p1, inp, km and kt carry a label on
+their wire, so the netlist keeps the names that the operating points below use. Body terminals run to
+their rail by wire in the bias section and to a port label elsewhere.
+
+![csa schematic](csa_schematic.svg)
+
 | block | devices | what it does |
 |---|---|---|
 | core | MN1, MN2 (nfet, cascode), MP1, MP2 (pfet, cascode) | cascoded inverter; MN1's gate is the input, MP1's gate (inp) is AC-coupled to it through CC |
@@ -30,6 +40,28 @@ Choices that the simulations drove:
   feedback capacitance is 11.24 fF, inside the 10.7 to 13.5 fF window of the plan.
 - in and out are four channel tracks apart with bias nets between them; the MIMs sit in their own
   row above the pfets, so no other wire runs under a plate.
+
+## Symbol and the channel's top cell
+
+The symbol (xschem/csa.sym) groups its pins by function. The channel's top cell, xschem/afe.sch,
+holds one csa with every pin wired to a port of afe, where out becomes csa_out.
+
+| pin | side | direction | use |
+|---|---|---|---|
+| in | left | inout | sensor input, the node of CF, CC, MN1's gate and the network's output |
+| out | right | out | the CSA's output (csa_out in afe) |
+| vdd | top | inout | supply |
+| vss | bottom | inout | ground, every NMOS body |
+| iref | bottom | inout | reference current drawn from the pin, into the diode MPREF |
+| vbl | bottom | in | baseline, the DC level the network holds out at |
+
+![afe schematic](afe_schematic.svg)
+
+tests/test_schematics.py keeps both schematics drawn this way. Its reader (whittle/schematic.py)
+rebuilds every net from the wires, pins and labels of the drawing, agrees with cells/csa.spice and
+cells/afe.spice pin for pin, and fails when a net other than a port or one of the four bias nets
+reaches a device pin only through a label. The csa as first committed, a grid of labelled pins with
+no wire, is kept as tests/cases/csa_grid.sch and fails that test on inp, km, kt, n1 and p1.
 
 ## Sizes (xschem/csa.tcl)
 
