@@ -4,10 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {csa: charge-sensitive amplifier. Cascoded inverter core; the PMOS gate is AC-coupled (CC) and biased from the
-reference diode MPREF through the pseudo-resistor MPR, which sets the core current; one Krummenacher network
-(tail MNKT, lvt pair MNK1 MNK2, mirror MPK3 MPK4) discharges CF at constant current and sets the input's DC level.
-Sizes: tcl array csa in xschem/csa.tcl (doc/csa.md).} -60 -420 0 0 0.3 0.3 {}
+T {Test input: xschem/csa.sch as committed before issue 8, a grid of devices with a label on every pin
+and no wire. tests/test_schematics.py must find the nets that only labels join.} -60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W="tcleval($csa(mn1_w))" L="tcleval($csa(mn1_l))" nf="tcleval($csa(mn1_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MN1_D lab=n1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_MN1_G lab=in}

@@ -52,7 +52,7 @@ holds one csa with every pin wired to a port of afe, where out becomes csa_out.
 | out | right | out | the CSA's output (csa_out in afe) |
 | vdd | top | inout | supply |
 | vss | bottom | inout | ground, every NMOS body |
-| iref | bottom | inout | reference current drawn from the pin, into the diode MPREF |
+| iref | bottom | inout | reference current drawn out of the pin through the diode MPREF, which the bias mirrors |
 | vbl | bottom | in | baseline, the DC level the network holds out at |
 
 ![afe schematic](afe_schematic.svg)
@@ -60,7 +60,7 @@ holds one csa with every pin wired to a port of afe, where out becomes csa_out.
 tests/test_schematics.py keeps both schematics drawn this way. Its reader (whittle/schematic.py)
 rebuilds every net from the wires, pins and labels of the drawing, agrees with cells/csa.spice and
 cells/afe.spice pin for pin, and fails when a net other than a port or one of the four bias nets
-reaches a device pin only through a label. The csa as first committed, a grid of labelled pins with
+reaches a device pin only through a label. The csa before this drawing, a grid of labelled pins with
 no wire, is kept as tests/cases/csa_grid.sch and fails that test on inp, km, kt, n1 and p1.
 
 ## Sizes (xschem/csa.tcl)
