@@ -104,7 +104,7 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - Two Krummenacher networks, one on each gate of the inverter core, leave its current undefined.
      - The csa has one network, on the NMOS gate. The PMOS gate is biased from the reference mirror
        through a pseudo-resistor, which sets the current.
-     - ``tests/test_review_cases.py`` runs the case deck below. The project's row csa_core_mismatch
+     - ``tests/test_review_cases.py`` runs the case deck below. The project's row csa_core_range
        holds the CSA's power in 40 mismatch samples.
    * - case 2
      - high
@@ -172,9 +172,10 @@ offsets (A, B)         output (V)                  MN1 drain current
 The csa does it differently. Its one Krummenacher network sits on the NMOS gate, which is the input.
 It sets the output level and discharges CF. The PMOS gate is biased from the reference diode MPREF
 through the pseudo-resistor MPR (about 100 MOhm, set by MPD at the current Ib of MND), so MP1 mirrors
-MPREF and fixes the core current. The project's row ``csa_core_mismatch`` in signoff/afe.toml holds
-the CSA's supply power between 9 and 30 uW in each of 40 mismatch samples at tt on the extracted
-netlist, and doc/csa.md gives the spread of the run that made it.
+MPREF and fixes the core current. The project's row ``csa_core_range`` in signoff/afe.toml holds
+the CSA's supply power between 14 and 42 uW (half and one and a half times its 28 uW share) in each
+of 40 mismatch samples at tt on the extracted netlist, and doc/csa.md gives the spread of the run
+that made it.
 
 Case 2: the jitter figure leaves out the discriminator's own noise
 ------------------------------------------------------------------

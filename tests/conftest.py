@@ -17,3 +17,13 @@ def tables(tmp_path_factory):
                        "--out", str(out)])
     assert status == 0, "whittle table failed on the test grid"
     return out
+
+
+@pytest.fixture(scope="session")
+def sizing_tables(tmp_path_factory):
+    """The three devices at tt on the lengths that the CSA's search draws from, for `whittle size`."""
+    out = tmp_path_factory.mktemp("sizing_tables")
+    status = cli.main(["table", "--corners", "tt", "--lengths", "0.15,0.18,0.35,0.5,0.7,1,2,4", "--vsb", "0,0.2",
+                       "--pairs", "100", "--out", str(out)])
+    assert status == 0, "whittle table failed on the sizing grid"
+    return out

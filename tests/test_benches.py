@@ -25,7 +25,7 @@ def run(tmp_path, bench, standin):
         pytest.fail("ngspice is not on PATH: the bench tests cannot run")
     (tmp_path / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
     lines = (ROOT / "benches" / bench).read_text().split("\n")
-    deck = [lines[0], ".param vdd=1.8", (ROOT / "tests" / "fixtures" / standin).read_text()] + lines[1:]
+    deck = [lines[0], ".param vdd=1.8", (ROOT / "tests" / "cases" / standin).read_text()] + lines[1:]
     (tmp_path / "deck.sp").write_text("\n".join(deck))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
@@ -42,8 +42,16 @@ def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):
     values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
     # 2 fC onto 10 fF: 200 mV, so 100 mV/fC; the 1 GOhm beside Cf loses under 0.1 % in the window
     assert values["sensitivity_mv_fc"] == pytest.approx(100.0, rel=0.005)
-    # the only supply current is iref's: 1.8 V x 0.7 uA
-    assert values["csa_power_uw"] == pytest.approx(1.8 * 0.7, rel=0.01)
+    # the only supply current is iref's: 1.8 V x 2 uA
+    assert values["csa_power_uw"] == pytest.approx(1.8 * 2, rel=0.01)
+
+
+def test_pulse_baseline_in_electrons(tmp_path):
+    ideal, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    assert abs(ideal["baseline_e"]) < 2
+    # 3 mV above vbl at q/Cf = 16.0 uV per electron
+    offset, _ = run(tmp_path, "pulse.sp", "afe_offset.spice")
+    assert offset["baseline_e"] == pytest.approx(3e-3 / (Q / 10e-15), rel=0.01)
 
 
 def test_noise_enc_of_an_ideal_amplifier(tmp_path):
@@ -58,6 +66,19 @@ def test_noise_enc_of_an_ideal_amplifier(tmp_path):
     assert values["enc_e"] == pytest.approx(enc, rel=0.03)
 
 
+def test_noise_jitter_of_a_single_pole_output(tmp_path):
+    values, _ = run(tmp_path, "noise.sp", "afe_pole.spice")
+    # Once the 1 ns pulse is over, one pole gives dV/dt = (V - v)/tau whatever came before, and the
+    # output reaches 25 % of V = 200 mV only about 2 ns later, so the slope there is 0.75 V/tau.
+    slope = 0.75 * 2e-15 / 10e-15 / 5e-9
+    # the resistor's kT/Cf above 1 kHz, of which the 5 ns pole keeps fp/(fc + fp)
+    fc = 1 / (2 * math.pi * 1e9 * 10e-15)
+    fp = 1 / (2 * math.pi * 5e-9)
+    kept = (1 - 2 / math.pi * math.atan(1e3 / fc)) * fp / (fc + fp)
+    noise = math.sqrt(K_T / 10e-15 * kept)
+    assert values["csa_jitter_ps"] == pytest.approx(noise / slope * 1e12, rel=0.05)
+
+
 def test_a_dead_output_gives_no_sensitivity(tmp_path):
     """The output never rises: the bench prints no figure (a failed measure), never a 0 that a limit
     would judge; signoff takes a failed measure as no value."""
@@ -69,3 +90,13 @@ def test_a_dead_output_gives_no_sensitivity(tmp_path):
 def test_a_dead_output_gives_no_enc(tmp_path):
     values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
     assert not isinstance(values.get("enc_e"), float), log[-2000:]
+
+
+def test_a_dead_output_gives_no_baseline(tmp_path):
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    assert not isinstance(values.get("baseline_e"), float), log[-2000:]
+
+
+def test_a_dead_output_gives_no_jitter(tmp_path):
+    values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
+    assert not isinstance(values.get("csa_jitter_ps"), float), log[-2000:]

@@ -1,5 +1,7 @@
 """The csa and afe layouts as drawn from the committed parameters, and `make layout`'s refusals."""
 
+import re
+
 import klayout.db as kdb
 import pytest
 
@@ -87,8 +89,9 @@ def test_bad_parameters_stop_with_one_line_and_no_gds(tmp_path, capsys, text, wo
 
 
 def test_fraction_of_a_finger_is_refused(tmp_path, capsys):
-    text = open(csa.PARAMS).read().replace("mn1_nf 4", "mn1_nf 4.5")
+    text, count = re.subn(r"mn1_nf (\d+)", r"mn1_nf \1.5", open(csa.PARAMS).read())
+    assert count == 1
     path = tmp_path / "csa.tcl"
     path.write_text(text)
     assert layout_main.main(["--out", str(tmp_path / "gds"), "--params", str(path)]) == 2
-    assert "mn1_nf = 4.5 is not a whole number" in capsys.readouterr().err
+    assert re.search(r"mn1_nf = \d+\.5 is not a whole number", capsys.readouterr().err)

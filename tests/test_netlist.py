@@ -24,7 +24,7 @@ def test_csa_netlist_carries_the_parameter_files_sizes():
     values = params.read("xschem/csa.tcl", "csa")
     text = pathlib.Path("cells/csa.spice").read_text().replace("\n+", " ")
     cards = re.findall(r"(?m)^X(\w+) .* sky130_fd_pr__\w+ (?:L=(\S+) W=(\S+)|W=(\S+) L=(\S+))", text)
-    assert len(cards) == 22
+    assert len(cards) == 21
     numbers = set(values.values())
     for name, l1, w1, w2, l2 in cards:
         for value in (l1 or l2, w1 or w2):

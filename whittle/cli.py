@@ -4,9 +4,11 @@ leaves no output behind: results are staged and moved into place only when every
 
 import argparse
 import concurrent.futures
+import json
 import os
 import pathlib
 import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -14,9 +16,11 @@ import time
 import pandas as pd
 
 from whittle import kit, pelgrom, plots, spice, table
+from whittle.size import afe
 
 DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
-PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError)
+PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError)
+BLOCKS = ("afe",)
 
 
 class UsageError(Exception):
@@ -43,12 +47,19 @@ def parser():
     tables.add_argument("--vsb", default="0,0.2,0.4,0.6")
     tables.add_argument("--pairs", type=int, default=200, help="Monte Carlo pairs a geometry")
     tables.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
+    size = commands.add_parser("size", help="size a block from the tables against its specification")
+    size.add_argument("block", help="the block to size: afe")
+    size.add_argument("--spec", required=True, type=pathlib.Path, help="the block's specification, e.g. specs/pixel_afe.toml")
+    size.add_argument("--out", default="build/gen", type=pathlib.Path)
+    size.add_argument("--tables", default="build/tables", type=pathlib.Path, help="where `whittle table` wrote")
     return top
 
 
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
+        if arguments.command == "size":
+            return run_size(arguments)
         return run_table(arguments)
     except (UsageError, *PROBLEMS) as error:
         print(f"whittle: {error}", file=sys.stderr)
@@ -160,3 +171,40 @@ def _table(device, corner, grid, folder, stage, version):
 def _write_csv(frame, path, header):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(header + frame.to_csv(index=False, float_format="%.5g", lineterminator="\n"))
+
+
+def run_size(arguments):
+    """Size the block, write design/, xschem/ and the netlists under --out, and print each row and share."""
+    if arguments.block not in BLOCKS:
+        raise UsageError(f"unknown block {arguments.block!r}; whittle size knows {', '.join(BLOCKS)}")
+    if not pathlib.Path("Makefile").is_file():
+        raise UsageError("run whittle size from the project's root: the netlists come from its Makefile")
+    spec = afe.read_spec(arguments.spec)
+    candidate, predictions, held = afe.size(spec, arguments.tables)
+    values = afe.parameters(candidate, spec)
+    content = afe.design(spec, candidate, predictions, held, values)
+
+    out = arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    stage = pathlib.Path(tempfile.mkdtemp(prefix=".stage-", dir=out))
+    try:
+        (stage / "design").mkdir()
+        (stage / "xschem").mkdir()
+        (stage / "design" / "afe.json").write_text(json.dumps(content, indent=1, sort_keys=True) + "\n")
+        (stage / "xschem" / "csa.tcl").write_text(afe.tcl(values, arguments.spec.as_posix()))
+        done = subprocess.run(["make", "--no-print-directory", "-s", "netlist", f"GEN={stage}",
+                               f"PARAMS={stage / 'xschem' / 'csa.tcl'}"], capture_output=True, text=True)
+        if done.returncode != 0:
+            last = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
+            raise afe.SizeError(f"make netlist failed on the sized parameters: {last[-1][:160]}")
+        written = [stage / "design" / "afe.json", stage / "xschem" / "csa.tcl", *sorted((stage / "cells").glob("*.spice"))]
+        for path in written:
+            target = out / path.relative_to(stage)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(path, target)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    for line in afe.report(spec, predictions, held, afe.read_limits(spec.limits)):
+        print(line)
+    print(f"whittle size afe: {', '.join(str(out / path.relative_to(stage)) for path in written)}")
+    return 0

@@ -13,7 +13,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=MN1 W="tcleval($csa(mn1_w))" L
 C {sky130_fd_pr/nfet_01v8.sym} -20 -240 0 0 {name=MN2 W="tcleval($csa(mn2_w))" L="tcleval($csa(mn2_l))" nf="tcleval($csa(mn2_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -360 0 0 {name=MP2 W="tcleval($csa(mp2_w))" L="tcleval($csa(mp2_l))" nf="tcleval($csa(mp2_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -480 0 0 {name=MP1 W="tcleval($csa(mp1_w))" L="tcleval($csa(mp1_l))" nf="tcleval($csa(mp1_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1600 -500 0 1 {name=MPREF W="tcleval($csa(mpref_w))" L="tcleval($csa(mpref_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -500 0 1 {name=MPREF W="tcleval($csa(mpref_w))" L="tcleval($csa(mpref_l))" nf="tcleval($csa(mpref_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -570 0 0 {name=MPR W="tcleval($csa(mpr_w))" L="tcleval($csa(mpr_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1600 -380 0 1 {name=MPD W="tcleval($csa(mpd_w))" L="tcleval($csa(mpd_l))" nf="tcleval($csa(mpd_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1600 -260 0 1 {name=MND W="tcleval($csa(mnd_w))" L="tcleval($csa(mnd_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -22,15 +22,14 @@ C {sky130_fd_pr/nfet_01v8.sym} -1340 -260 0 1 {name=MNCN W="tcleval($csa(mncn_w)
 C {sky130_fd_pr/nfet_01v8.sym} -1120 -260 0 0 {name=MNB W="tcleval($csa(mnb_w))" L="tcleval($csa(mnb_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1120 -500 0 0 {name=MPCP W="tcleval($csa(mpcp_w))" L="tcleval($csa(mpcp_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -860 -500 0 0 {name=MPX W="tcleval($csa(mpx_w))" L="tcleval($csa(mpx_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -820 -260 0 1 {name=MNX W="tcleval($csa(mnx_w))" L="tcleval($csa(mnx_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -820 -260 0 1 {name=MNX W="tcleval($csa(mnx_w))" L="tcleval($csa(mnx_l))" nf="tcleval($csa(mnx_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -70 400 0 0 {name=MNKT W="tcleval($csa(mnkt_w))" L="tcleval($csa(mnkt_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 170 280 0 1 {name=MNK1 W="tcleval($csa(mnk_w))" L="tcleval($csa(mnk_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -270 280 0 0 {name=MNK2 W="tcleval($csa(mnk_w))" L="tcleval($csa(mnk_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 130 160 0 0 {name=MPK3 W="tcleval($csa(mpk_w))" L="tcleval($csa(mpk_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -230 160 0 1 {name=MPK4 W="tcleval($csa(mpk_w))" L="tcleval($csa(mpk_l))" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 170 280 0 1 {name=MNK1 W="tcleval($csa(mnk_w))" L="tcleval($csa(mnk_l))" nf="tcleval($csa(mnk_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -270 280 0 0 {name=MNK2 W="tcleval($csa(mnk_w))" L="tcleval($csa(mnk_l))" nf="tcleval($csa(mnk_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 130 160 0 0 {name=MPK3 W="tcleval($csa(mpk_w))" L="tcleval($csa(mpk_l))" nf="tcleval($csa(mpk_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -230 160 0 1 {name=MPK4 W="tcleval($csa(mpk_w))" L="tcleval($csa(mpk_l))" nf="tcleval($csa(mpk_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -50 -760 3 0 {name=CF W="tcleval($csa(cf_w))" L="tcleval($csa(cf_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -480 3 0 {name=CC W="tcleval($csa(cc_w))" L="tcleval($csa(cc_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -270 0 0 {name=COUT W="tcleval($csa(cout_w))" L="tcleval($csa(cout_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/iopin.sym} -1780 -600 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1780 -180 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -580 -120 0 1 {name=p3 lab=in}
@@ -45,7 +44,6 @@ C {devices/lab_pin.sym} -880 -500 0 0 {name=l5 lab=iref}
 C {devices/lab_pin.sym} -800 -320 0 1 {name=l6 lab=kx}
 C {devices/lab_pin.sym} 0 -560 1 0 {name=l7 lab=vdd}
 C {devices/lab_wire.sym} 0 -420 3 0 {name=l8 lab=p1}
-C {devices/lab_pin.sym} 240 -220 3 0 {name=l9 lab=vss}
 C {devices/lab_wire.sym} 0 -180 3 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 0 -40 3 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 110 -480 0 1 {name=l12 lab=vdd}
@@ -123,10 +121,8 @@ N 0 -510 0 -560 {}
 N 0 -450 0 -390 {}
 N 0 -330 0 -300 {}
 N 0 -300 0 -270 {}
-N 0 -300 240 -300 {}
-N 240 -300 340 -300 {}
+N 0 -300 340 -300 {}
 N 340 -300 460 -300 {}
-N 240 -240 240 -220 {}
 N 0 -210 0 -150 {}
 N 0 -90 0 -40 {}
 N 0 -480 110 -480 {}

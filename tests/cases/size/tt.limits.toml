@@ -1,0 +1,34 @@
+# The specification's rows at the typical corner alone, for the sizing tests.
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "sensitivity"
+figure = "pulse.sensitivity_mv_fc"
+min = 50
+
+[[spec]]
+name = "enc"
+figure = "noise.enc_e"
+max = 200
+
+[[spec]]
+name = "jitter"
+figure = "jitter.jitter_ps"
+max = 100
+
+[[spec]]
+name = "power"
+figure = "pulse.power_uw"
+max = 40
+
+[[spec]]
+name = "tot_10fc"
+figure = "pulse.tot_10fc_ns"
+max = 300

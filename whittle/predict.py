@@ -1,0 +1,114 @@
+"""Closed-form predictions of the channel's figures (architecture section 4), in SI units.
+
+Each function takes values that the sizing reads off the gm/ID tables and the Pelgrom fit, so that a
+test can feed it a hand calculation. Capacitances in F, currents in A, conductances in S, voltages in
+V, times in s; charges in C; mismatch constants as the fit gives them (AVT in V um for a pair's
+difference, Abeta as a fraction um).
+"""
+
+import math
+
+Q = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+# MIM capacitance per area and its corner factors (the kit's cap_high and cap_low files)
+MIM_F_UM2 = 2e-15
+MIM_EDGE_UM = 0.15
+MIM_FACTOR = {"typ": 1.0, "high": 1.115, "low": 0.89}
+
+
+def mim(width_um, length_um, cap="typ"):
+    """A cap_mim_m3_1 of the drawn width and length at a capacitor corner."""
+    if cap not in MIM_FACTOR:
+        raise ValueError(f"unknown capacitor corner {cap!r}")
+    return MIM_F_UM2 * (width_um + MIM_EDGE_UM) * (length_um + MIM_EDGE_UM) * MIM_FACTOR[cap]
+
+
+def mim_side(capacitance):
+    """The side of the square MIM that gives this capacitance at the typical corner."""
+    return math.sqrt(capacitance / MIM_F_UM2) - MIM_EDGE_UM
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def cascode_resistance(gds_input, gds_cascode, gm_cascode):
+    """Output resistance of a cascoded device: the cascode's gain times the input device's ro."""
+    return gm_cascode / (gds_input * gds_cascode)
+
+
+def open_loop_gain(gm, resistance_n, resistance_p):
+    """The inverter core's gain: gm into the two cascoded branches in parallel."""
+    return gm * resistance_n * resistance_p / (resistance_n + resistance_p)
+
+
+def sensitivity(cf, ctot, gain):
+    """Output step per charge, 1/(Cf + Ctot/A0)."""
+    return 1 / (cf + ctot / gain)
+
+
+def rise(ctot, cout, gm, cf):
+    """Closed-loop time constant of the charge amplifier."""
+    return ctot * cout / (gm * cf)
+
+
+def slope(step, fraction, tau):
+    """dV/dt of a single-pole step V (1 - exp(-t/tau)) where it crosses fraction of its height."""
+    return step * (1 - fraction) / tau
+
+
+def white_noise(current_psd, gm, ctot, cf, cout):
+    """rms output voltage of the input devices' white drain-current noise (A^2/Hz, summed), referred to
+    the input through gm and shaped by the closed loop: S/gm^2 (Ctot/Cf)^2 over a noise band 1/(4 tau)."""
+    return math.sqrt(current_psd * ctot / (4 * gm * cf * cout))
+
+
+def flicker_noise(current_psd_1hz, gm, ctot, cf, low, high):
+    """rms output voltage of a 1/f drain-current noise (its PSD at 1 Hz), referred to the input through
+    gm and amplified by Ctot/Cf between the network's corner low and the amplifier's corner high (Hz)."""
+    if high <= low:
+        return 0.0
+    return math.sqrt(current_psd_1hz / gm**2 * math.log(high / low)) * ctot / cf
+
+
+def network_noise(current_psd, conductance, cf):
+    """rms output voltage of the feedback network's current noise at the input: it sees Cf in parallel
+    with the network's own transconductance G, a single pole with a noise band G/(4 Cf)."""
+    return math.sqrt(current_psd / (4 * conductance * cf))
+
+
+def output_noise(*parts):
+    return math.sqrt(sum(part**2 for part in parts))
+
+
+def enc(noise, sensitivity_v_c):
+    """Equivalent noise charge in electrons: output noise over the step of one electron."""
+    return noise / (sensitivity_v_c * Q)
+
+
+def jitter(noise, slope_v_s):
+    return noise / slope_v_s
+
+
+def baseline_spread(avt_pair, area_pair, avt_mirror, area_mirror, gm_mirror, gm_pair, sensitivity_v_c):
+    """Sigma of the output's DC level, in electrons: the network holds out at vbl plus its pair's offset
+    and its mirror's, the mirror's referred to the pair by gm_mirror/gm_pair."""
+    volts = math.sqrt(avt_pair**2 / area_pair + (gm_mirror / gm_pair * avt_mirror)**2 / area_mirror)
+    return volts / (sensitivity_v_c * Q)
+
+
+def current_spread(gm_id, avt, abeta, area_reference, area_output):
+    """Relative sigma of a mirror's output current. AVT and Abeta are a pair's difference constants, so
+    each device carries 1/sqrt 2 of them on its own area."""
+    areas = 1 / area_reference + 1 / area_output
+    return math.sqrt(((gm_id * avt)**2 + abeta**2) / 2 * areas)
+
+
+def time_over_threshold(charge, threshold, discharge, tau):
+    """Width above threshold: the charge over it drains at the discharge current, after the rise."""
+    return (charge - threshold) / discharge + tau
+
+
+def power(vdd, currents):
+    return vdd * sum(currents)

@@ -1,0 +1,1 @@
+"""Sizing of the channel's blocks from the gm/ID tables and the Pelgrom fit."""

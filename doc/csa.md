@@ -1,6 +1,7 @@
-# csa: charge-sensitive amplifier (first cut, before `whittle size`)
+# csa: charge-sensitive amplifier
 
-Schematic `xschem/csa.sch`, sizes `xschem/csa.tcl`, layout `whittle/layout/csa.py`. References:
+Schematic `xschem/csa.sch`, sizes `xschem/csa.tcl` and `design/afe.json` (both written by
+`whittle size afe`), layout `whittle/layout/csa.py`. References:
 Timespot1 characterisation paper, section 3.1 (inverter-like core with cascodes, AC-coupled NMOS and
 PMOS inputs, Krummenacher discharge); CHIPIX65 demonstrator paper, section 2.2 (Krummenacher
 feedback, constant-current discharge and time over threshold).
@@ -21,10 +22,13 @@ their rail by wire in the bias section and to a port label elsewhere.
 |---|---|---|
 | core | MN1, MN2 (nfet, cascode), MP1, MP2 (pfet, cascode) | cascoded inverter; MN1's gate is the input, MP1's gate (inp) is AC-coupled to it through CC |
 | feedback | CF (MIM) | charge-to-voltage gain 1/CF |
-| load | COUT (MIM, to vss) | sets the CSA's bandwidth: a trade of ENC against rise time |
 | core current | MPREF (diode, the iref port), MPR (pseudo-resistor), MPD, MND | MP1 mirrors MPREF through MPR (about 100 MOhm), so the core current is set by iref; MPR's gate sits at MPD's Vsg at MND's current, so R tracks the bias |
 | cascode bias | MPA, MNCN, MNB, MPCP | vcn and vcp from the reference |
 | Krummenacher network | MNKT (tail), MNK1, MNK2 (lvt pair), MPK3, MPK4 (mirror), MPX, MNX (tail bias) | sets the output's DC level to vbl, discharges CF at constant current (time over threshold), takes sensor leakage |
+
+The output carries no capacitor of its own. The discriminator's input (15 fF expected) and the
+wiring of csa_out load it, and the csa's first cut had a COUT of 29.6 fF on top, which the sizing
+below removed.
 
 Only one network holds a DC loop on a gate (issue 5, case 1; doc/design_review.rst): the PMOS gate is
 biased through MPR, which sets the current, not the level.
@@ -34,10 +38,8 @@ Choices that the simulations drove:
   mirror: the kit's nfet shows more channel noise per gm than its pfet, and with the mirror in pfets
   ENC at ss fell from 200 to 179 e- (schematic with lumped parasitics, scratch run). The lvt pair keeps
   the tail above 0.1 V with vbl = 0.6 V.
-- Cascodes at L = 0.35 um and MPCP at L = 4 um: open-loop gain about 1260 at tt, and MP1 kept 0.26 V
-  from triode (p1 = 1.54 V).
-- CF drawn at 10.13 fF: the layout adds 1.11 fF between in and out (extracted), so the effective
-  feedback capacitance is 11.24 fF, inside the 10.7 to 13.5 fF window of the plan.
+- Cascodes at L = 0.35 um and MPCP at L = 4 um: MP1 keeps about 0.26 V from triode (p1 = 1.54 V at
+  tt in the schematic).
 - in and out are four channel tracks apart with bias nets between them; the MIMs sit in their own
   row above the pfets, so no other wire runs under a plate.
 
@@ -63,71 +65,193 @@ cells/afe.spice pin for pin, and fails when a net other than a port or one of th
 reaches a device pin only through a label. The csa before this drawing, a grid of labelled pins with
 no wire, is kept as tests/cases/csa_grid.sch and fails that test on inp, km, kt, n1 and p1.
 
+## Sizing (`whittle size afe`)
+
+`make size` runs `python3 -m whittle size afe --spec specs/pixel_afe.toml --out build/gen` on the
+tables of `make tables`, and `make design` copies its design/afe.json, xschem/csa.tcl and netlists to
+the committed places. The spec file holds the sensor (100 fF, 2 fC, 0.5 fC threshold, 10 fC for time
+over threshold), the operating point (1.8 V, iref 2 uA, vbl 0.6 V), the CSA's shares of the channel
+budgets, the 15 fF expected at the discriminator's input, and the wiring of the last extraction. The
+rows' limits come from signoff/afe.limits.toml.
+
+### The shares
+
+Every share carries the specification's margin of 1.3 (architecture, section 3.5).
+
+| share | bound | from |
+|---|---|---|
+| sensitivity | >= 65 mV/fC | the row's 50 mV/fC times 1.3 |
+| ENC | <= 153.8 e- | the row's 200 e- over 1.3; the CSA is all of it |
+| csa_jitter | <= 60 ps | the CSA's part of the jitter row, with 15 fF for the discriminator on csa_out |
+| baseline | <= 280 e- sigma at tt, ss and ff | the CSA's part of the untrimmed threshold (400 e-) |
+| core_current | <= 0.05 sigma/mean of the supply power at tt | the reference mirror's share of matching |
+| csa_power | <= 28 uW | the CSA's part of the 40 uW row (its margin is 1.15) |
+| tot_10fc | <= 230.8 ns | the row's 300 ns over 1.3 |
+
+### How each part is sized
+
+The bias tree is built from unit fingers of the reference diode. MPREF has N fingers of 1 um at the
+length of MP1, and MPA and MPX are one such finger each, so every branch current is a ratio of iref
+at every corner. MND (equal to MNCN) returns one unit into the diode beside iref, so the diode carries
+iref N/(N - 1). That return is a positive loop of gain 1/N, which multiplies the mismatch of MPA and
+MND into the core current by 1/(N - 1). The first sizing pass put MND at 20 um to weaken the loop,
+and the extracted csa at ss then settled with 3.2 uA in MND instead of 0.2 uA (the kit's ss model has a
+negative Pclm at that length, DR-17), so MND keeps MNCN's 8 um.
+
+MP1 has as many fingers as the core current needs at the reference's current density, and its gm/ID
+follows from the table. CC is three or four times MP1's gate load (with inp's wiring), which keeps 75
+to 80 % of MP1's gm. MN1 takes a gm/ID of 15 to 24 at L = 0.15 or 0.18 um, and its width follows
+from ID/W. The cascodes sit at L = 0.35 um with a gm/ID of 20 (nfet) and 12 (pfet). The least CF keeps
+10 fC under a 1.05 V swing with the MIM's low corner (DR-11), and the search may raise it by up to
+30 %, which lowers the noise and the gain. The discharge is one unit over the fingers of MNX, the
+least current whose time over threshold holds at every corner. The Krummenacher pair and mirror take
+the smallest area whose baseline spread holds at tt, ss and ff, from the Pelgrom fit (AVT of the lvt
+pair and of the pfet mirror, the mirror referred to the pair by its gm over the pair's).
+
+Each candidate is predicted at every corner with that corner's tables (whittle/predict.py):
+
+| figure | prediction |
+|---|---|
+| sensitivity | 1/(CF + Ctot/A0), A0 = gm times the two cascoded branches in parallel |
+| rise | tau = Ctot Cout / (gm CF) |
+| white noise | S/gm^2 (Ctot/CF)^2 over a noise band 1/(4 tau), S the drain-current noise of MN1 and MP1 |
+| flicker noise | MN1's and MP1's 1/f noise, amplified by Ctot/CF between the network's corner and 1/(2 pi tau) |
+| network noise | the four devices' current noise on CF in parallel with the network's gm: S/(4 gm CF) |
+| ENC, jitter | the three noises in quadrature over the step per electron, and over the slope at 0.5 fC |
+| baseline | the pair's and mirror's offsets over the gain per electron |
+| core current | the mirror MP1 to MPREF, and the reference loop above |
+| time over threshold | (10 fC - 0.5 fC) over the discharge current, plus tau |
+| power | 1.8 V times the diode's, the three units' and the core's currents |
+
+Ctot holds the detector, MN1's gate, CC in series with MP1's gate and inp's wiring, CF, the network's
+drains and in's wiring. Cout holds the discriminator's 15 fF, csa_out's wiring, the cascodes' drains,
+MNK1's gate and CF. The MIMs take the corner's factor (x1.115 at ss, x0.89 at ff). The search takes
+the supply power levels from the cheapest up and stops at the first level where a candidate keeps every
+share. Within a level the smallest gate and MIM area wins.
+
+### The jitter share is out of reach
+
+No candidate keeps the jitter share together with the others. The spec file lists it under
+`out_of_reach`, so the search takes the candidate nearest to it that keeps every other share (and then
+the least power), and prints it as missed. The network's noise is the floor. Its four devices work in
+weak inversion, where the current noise over the transconductance is fixed, so it gives about 1 mV at
+the output whatever the discharge current, and only a larger CF lowers it. The core's white noise adds
+as much again. A larger pair and mirror for the baseline share, the discriminator's load and the
+core-current share's area on MP1 (through CC and Ctot) all slow the slope.
+
+| attempt | what changed | predicted csa_jitter at ss (ps) |
+|---|---|---|
+| 1 | sizing with the first cut's COUT as a sized load, from 9.25 fF (the MIM's least side, 2 um) up | 73.7 |
+| 2 | COUT removed, the load left to the discriminator and the wiring | 65.3 |
+| 3 | the CSA's power share raised to 35 uW (first grid) | 67.8 |
+| 4 | the PMOS input as a plain current source (no CC), all gm from MN1, on the second extraction's wiring | 87.5 |
+| the design | attempt 2 with the wiring of the last extraction (in 31.6 fF, inp 47.6 fF, out 23.0 fF) | 77.5 |
+
+Attempts 1 to 3 ran on the wiring of the review's study (13.5 fF on in, 17.1 on inp, 15.5 on
+csa_out), and attempt 4 on that of the second extraction (23.5, 36.9 and 19.8 fF); each used the
+search grid of its time. The sized csa is larger than the first cut, so its own extraction carries
+more wiring, and each pass of sizing and extraction added some. Moving jitter from the discriminator's share cannot close
+the gap either, since the row keeps its margin only while the two shares add in quadrature to 76.9 ps.
+The miss stands on signoff/pending as whittle:miss:csa_jitter.
+
 ## Sizes (xschem/csa.tcl)
 
-| device | W (um, total) | L (um) | fingers | operating point at tt (schematic) |
+The committed sizing (design/afe.json), with its predictions at tt:
+
+| device | W (um, total) | L (um) | fingers | predicted at tt |
 |---|---|---|---|---|
-| MN1 | 4 | 0.18 | 4 | 7.07 uA, gm 126 uS, Cgg 3.4 fF |
-| MP1 | 8 | 0.35 | 8 | gm 96.6 uS, Cgg 13.7 fF |
-| MN2, MP2 | 4 | 0.35 | 2 | gm 129 uS, 86 uS |
-| MPREF | 1 | 0.35 | 1 | 1.01 uA (iref 0.7 uA plus Ib 0.31 uA) |
-| MPR, MPD (pfet lvt, bulk iref) | 0.42, 8 | 10, 0.5 | 1, 2 | R = 1/gds(MPR) = 106 MOhm |
-| MND | 0.42 | 20 | 1 | Ib = 0.31 uA |
-| MNKT, MNX, MPX | 0.42 | 4, 4, 2 | 1 | Idis = 58.9 nA |
-| MNK1, MNK2 (nfet lvt) | 1 | 1 | 1 | gm 0.754 uS each |
-| MPK3, MPK4 | 1 | 1 | 1 | |
-| CF, CC, COUT (MIM) | 2.1, 5.3, 3.7 square | | | 10.13, 59.4, 29.6 fF (2 fF/um2 on (W + 0.15) (L + 0.15)) |
+| MN1 | 26 | 0.15 | 26 | 11.5 uA, gm 247 uS, gm/ID 21.5, Cgg 27.4 fF |
+| MP1 | 23 | 0.5 | 23 | gm 169 uS, gm/ID 14.7, Cgg 57.3 fF |
+| MN2, MP2 | 18, 8 | 0.35 | 18, 8 | cascodes |
+| MPREF | 5 | 0.5 | 5 | 2.5 uA: iref 2 uA and MND's 0.5 uA |
+| MPA, MPX | 1 | 0.5 | 1 | one unit each, 0.5 uA |
+| MNCN, MNB, MND | 0.42 | 8 | 1 | one unit each |
+| MPCP | 0.42 | 4 | 1 | vcp diode |
+| MPR, MPD (pfet lvt, bulk iref) | 0.42, 8 | 10, 0.5 | 1, 2 | pseudo-resistor and its diode |
+| MNX, MNKT | 4.62, 0.42 | 4 | 11, 1 | discharge 45.5 nA, a unit over 11 |
+| MNK1, MNK2 (nfet lvt) | 4 | 2 | 4 | the network's pair |
+| MPK3, MPK4 | 4 | 4 | 4 | the network's mirror |
+| CF, CC (MIM) | 2.305, 14.335 square | | | 12.05 and 419.6 fF (the kit's model, in an ngspice AC run at tt) |
 
-Bench conditions: iref = 0.7 uA drawn from the iref port, vbl = 0.6 V, Cdet = 100 fF, 2 fC in 1 ns.
+The supply current is 15.5 uA at 1.8 V (27.9 uW predicted), of which the core takes 11.5 uA.
 
-## Hand calculation at tt, beside the benches
+## Predictions beside simulation
 
-Run of the operating point: `ngspice` on cells/csa.spice at tt (the sizes above). Bench values:
-`signoff sim signoff/afe.toml pulse --schematic --corner tt` and `... noise ...`, commit a9325dc,
-2026-12-20.
+The predictions are design/afe.json's. The schematic figures are `signoff sim signoff/afe.toml
+pulse --schematic --corner C` and `... noise ...` with `--samples 40` for the mismatch rows, on the
+committed netlists. The extracted figures are `signoff run signoff/afe.toml -v`, verdict SIGNOFF
+OPEN. MN1's gm on the schematic is ngspice's .op of cells/csa.spice through the project's runner
+(tests/test_size.py). All runs were made on the committed sizing of this section, 2026-12-20.
 
-| figure | hand | schematic bench | how |
-|---|---|---|---|
-| open-loop gain A0 | 1260 | | gm (126 + 0.81 x 96.6 uS, k = CC/(CC + Cgg,p) = 0.81) times Rout = (gm2/(gds1 gds2) of each side in parallel) = 6.2 MOhm |
-| Ctot at the input | 125.6 fF | | Cdet 100 + Cgg,n 3.4 + CC in series with Cgg,p 11.1 + CF 10.1 + network 1 |
-| sensitivity before discharge | 97.8 mV/fC | | 1/(CF + Ctot/A0) = 1/(10.13 + 0.10 fF) |
-| sensitivity | 92 mV/fC | 89.9 mV/fC | less about 6 % that the network removes before the peak: the fast half of its current, Idis/2 = 29 nA, over about 4 ns of rise (0.12 fC of 2 fC) |
-| ENC, core white noise | 69 e- | | ENC^2 = kT Ctot CF / (Cout,eff q^2) with gamma = 1; Cout,eff = COUT 29.6 + CF (1 - CF/Ctot) 9.3 + drains 4 = 43 fF |
-| ENC, Krummenacher | 70 e- | | four weak-inversion devices of 2q (Idis/2) each over gm_k^2, flat to gm_k/(2 pi CF), noise bandwidth gm_k/(4 CF) = 18.6 MHz: 1.11 mV at the output |
-| ENC (white parts, at the bench's gain) | 108 e- | 148 e- | sqrt(69^2 + 70^2) = 98 e- at the ideal gain q/CF = 15.8 uV/e-, times 15.8/14.4 for the bench's gain; the bench adds MN1's flicker noise and the kit's nfet noise above gamma = 1 |
-| CSA supply power | 17.4 uW | 17.45 uW | 1.8 V x (core 7.07 + MPREF 1.01 + MPA 0.75 + MPCP 0.75 + MPX 0.06 uA) |
+| figure | share | predicted tt, ss, ff | schematic tt, ss, ff | extracted tt, ss, ff |
+|---|---|---|---|---|
+| MN1 gm (uS) | | 247, 219, 287 | 220, 204, 242 | |
+| sensitivity (mV/fC) | >= 65 | 73.8, 67.0, 81.8 | 104.1, 80.7, 133.2 | 79.8, 64.6, 100.6 |
+| ENC (e-) | <= 154 | 117.4, 137.6, 95.0 | 129.5, 160.4, 105.2 | 150.7, 184.5, 118.7 |
+| csa_jitter (ps) | <= 60 | 62.9, 77.5, 47.3 | 54.3, 57.2, 50.3 | 82.4, 88.0, 76.2 |
+| baseline sigma (e-, 40 samples) | <= 280 | 249, 276, 225 | 161, 208, 125 | 213, 266, 169 |
+| core current, supply power sigma/mean at tt | <= 0.05 | 0.049 | 0.062 | 0.095 |
+| CSA supply power (uW) | <= 28 | 27.9 at every corner | 26.2, 26.5, 25.6 | 26.2, 26.7, 25.3 |
 
-The hand ENC covers the white parts only and sits 27 % under the bench; the split by device from
-`.noise` (scratch run, ss, lumped parasitics) puts about half the noise power in the network, a
-third in the core's white noise and the rest in MN1's flicker noise. ENC is the row with the least
-margin.
+Predicted gm lies 12, 7 and 19 % above the .op, most of it the core current (11.5 uA predicted, 10.5
+uA in the .op, where MP1 holds a smaller VDS than MPREF). Predicted ENC lies 9, 14 and 10 % under the
+schematic. Both stay within the 25 % of the specification's own rows, so whittle:predict:gm and
+whittle:predict:enc have left signoff/pending.
+
+The schematic's step is about 25 % above Q/CF (104 mV/fC at tt against 83 for CF's 12.05 fF), and
+it rises for about 18 ns after the charge, while the extracted step sits near Q/(CF + 1.25 fF of
+wiring). The cause of the schematic's excess was not found in this work, and the prediction follows
+the extracted figure. Its time over threshold cannot be judged before the discriminator exists.
+
+On the extracted afe the baseline, the power and the rows' own limits hold. The shares that are
+missed stand on signoff/pending with their figures:
+
+| share | extracted, worst corner | miss |
+|---|---|---|
+| sensitivity >= 65 mV/fC | 64.6 at ss | whittle:miss:sensitivity_share (the row's 50 holds) |
+| ENC <= 154 e- | 184.5 at ss | whittle:miss:enc_share (the row's 200 holds) |
+| csa_jitter <= 60 ps | 88.0 at ss | whittle:miss:csa_jitter, out of reach (above) |
+| core current <= 0.05 | 0.095 at tt | whittle:miss:core_current |
+
+The core current misses by more on the extracted netlist than on the schematic (0.095 against
+0.062), and the prediction (0.049) lies under both. A scratch Monte Carlo of the schematic at tt
+(40 samples each) pointed at the mirror: four times the area of MPREF, MPA, MPX and MP1 took the
+spread from 0.061 to 0.034, four times MPA and MPX alone to 0.052, and four times MNCN, MND and MNB
+or MPCP and MP2 left it at 0.059 and 0.061. Why the extraction adds half again was not found.
+
+The wiring that the prediction carries comes from the extraction before the committed sizing (in
+31.6 fF, inp 47.6 fF, csa_out 23.0 fF, 1.28 fF between in and out). The extraction of the committed
+layout holds more on in (39.1 fF, with MN1 at 26 fingers) and about the same elsewhere (inp 50.3 fF,
+csa_out 21.9 fF, 1.25 fF). Each pass of sizing and extraction has moved these numbers, so the
+prediction lags the layout by one pass.
 
 ### Cf window at ss and ff (DR-11)
 
-| corner | MIM CF | with 1.11 fF of layout | figure | bound |
+| corner | MIM CF | with 1.25 fF of layout | figure | bound |
 |---|---|---|---|---|
-| ss, cap high (2.231 fF/um2, +11.5 %) | 11.29 fF | 12.40 fF | 1/CF = 80.6 mV/fC before losses; extracted bench 66.0 mV/fC | >= 65 mV/fC at ss (plan); >= 50 (specification) |
-| ff, cap low (1.778 fF/um2, -11 %) | 9.00 fF | 10.11 fF | 10 fC swing 0.99 V before losses | < 1.05 V (plan) |
-| ff, CF doubled (fault) | 18.0 fF | 19.1 fF | 52.3 mV/fC before losses; extracted bench 49.7 mV/fC | < 50 mV/fC |
+| ss, cap high (x1.115) | 13.44 fF | 14.69 fF | extracted 64.6 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
+| ff, cap low (x0.89) | 10.72 fF | 11.97 fF | 10 fC swing 0.84 V | < 1.05 V (plan) |
+| any corner, CF doubled (fault) | | | extracted 32.6 to 45.7 mV/fC | < 50 mV/fC |
 
 ## Signed-off figures (extracted RC netlist of afe)
 
-Run: `signoff run signoff/afe.toml -j 2 -v`, commits 8683d41 and fb31364 (the same figures), 2026-12-20; verdict SIGNOFF OPEN (the
-open rows are on signoff/pending). DRC (KLayout deck and Magic), LVS (22 devices, 6 ports) and PEX
-(133.1 fF, 589 resistors) pass for csa and afe. The schematic column is from the runs of the hand
-calculation above (commit a9325dc; the schematic and its sizes are unchanged since).
+From the `signoff run` above. DRC (KLayout deck and Magic), LVS (21 devices, 6 ports) and PEX (266.9
+fF of wiring) pass for csa and afe.
 
-| row | limit | tt | ss | ff | sf | fs | schematic tt |
-|---|---|---|---|---|---|---|---|
-| pulse.sensitivity_mv_fc | >= 50 | 76.5 | 66.0 | 90.6 | 74.3 | 78.1 | 89.9 |
-| noise.enc_e | <= 200 | 173.9 | 193.0 | 150.2 | 179.6 | 170.2 | 147.8 |
-| pulse.csa_power_uw (not a row; the power row is the channel's) | | 17.4 | | | | | 17.45 |
-| csa_core_mismatch (own row, 40 samples at tt) | 9 to 30 uW | 11.8 to 21.0, mean 16.5, sigma 2.5 | | | | | |
-| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 67.59, 25.86 | | | | | |
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pulse.sensitivity_mv_fc | >= 50 | 79.8 | 64.6 | 100.6 | 79.9 | 79.7 |
+| noise.enc_e | <= 200 | 150.7 | 184.5 | 118.7 | 150.5 | 150.8 |
+| csa_baseline (own row, 40 samples) | <= 280 e- sigma | 213.1 | 265.9 | 169.2 | | |
+| csa_core_range (own row, 40 samples) | 14 to 42 uW | 21.8 to 32.2 | | | | |
+| csa_core_mismatch (own stretch row) | <= 0.05 | 0.095 | | | | |
+| csa_jitter (own stretch row) | <= 60 ps | 82.4 | 88.0 | 76.2 | 81.6 | 83.5 |
+| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 133.5, 33.8 | | | | |
 
-Planted faults of this cell, from the same run: feedback_cap_doubled gives 36.8 to 49.7 mV/fC
-(sensitivity fails at all five corners; the 49.7 is ff's); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
-fails DRC (680 of ct.2 in the KLayout deck).
+Planted faults of this cell, from the same run: feedback_cap_doubled gives 32.6 to 45.7 mV/fC
+(sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
+fails DRC (1,550 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt check.
 
-The layout is wider than the stretch goal: the long devices (MND at L = 20 um, MNCN and MNB at
-8 um, MPR at 10 um) sit in one row each. Folding them is left to the channel's layout issue.
+The layout is far wider than the stretch goal. CC (14.3 um square) and the 26 fingers of MN1 and 23 of
+MP1 lie in one row each, and the long bias devices too. Folding them is left to the channel's layout
+issue.
