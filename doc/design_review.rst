@@ -91,9 +91,11 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
    * - DR-11
      - high
      - A Cf of 17.6 fF or more fails the sensitivity row at ss, where the kit's MIM is 11.5 % high.
-     - CF drawn at 10.13 fF, 11.24 fF with the extracted coupling, inside the 10.7 to 13.5 fF window.
-       Built for the csa. The prediction with MIM corner factors comes with ``whittle size afe``.
-     - The pulse bench at ss on the extracted afe (66.0 mV/fC) and the Cf window in doc/csa.md.
+     - ``whittle size afe`` takes the least CF that keeps 10 fC under 1.05 V at the low MIM corner and
+       predicts every MIM with its corner factor. CF is drawn at 12.1 fF, 13.4 fF with the extracted
+       coupling.
+     - ``tests/test_predict.py::test_mim_at_its_corners``, the pulse bench at ss on the extracted afe
+       (64.4 mV/fC) and the Cf window in doc/csa.md.
    * - DR-12
      - medium
      - Tables taken at one reference width mispredict the drain current at another finger width.
@@ -117,14 +119,18 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - high
      - The CSA's baseline spreads about 950 e- at ss, which a 4-bit trim cannot bring to 60 e-.
      - The threshold budget of the architecture, split between the CSA baseline and the disc offset.
-       Not built yet. ``whittle size afe`` and the baseline row will build it.
-     - The project's baseline and disc offset rows (40 samples at tt, ss and ff), and the trim bench.
+       ``whittle size afe`` sizes the Krummenacher pair and mirror for the baseline share. The disc
+       offset and the trim are not built yet.
+     - The project's row csa_baseline (40 samples at tt, ss and ff), missed at 348 e- at ss and listed
+       as ``whittle:miss:baseline``, the disc offset row and the trim bench to come.
    * - DR-14
      - high
      - Jitter on the extracted afe reaches 81 ps at ss before the disc's load and own noise.
-     - The jitter budget on the extracted netlist with the disc's input load. Not built yet.
-       ``whittle size afe`` and the jitter bench will build it.
-     - The extracted jitter bench at five corners, and the prediction against it.
+     - The jitter budget on the extracted netlist with the disc's input load. ``whittle size afe``
+       predicts the CSA's noise over slope with 15 fF for the disc and the extracted wiring. The
+       jitter bench is not built yet.
+     - The project's row csa_jitter on the extracted afe (87.8 ps at ss, out of reach and listed as
+       ``whittle:miss:csa_jitter``), and the jitter bench at five corners to come.
    * - DR-15
      - medium
      - trnoise does not repeat under a fixed seed, so a met jitter row would fail CI at random.
@@ -147,7 +153,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - medium
      - An AC-coupled disc input misses the jitter share and lets the baseline drift with the hit rate.
      - The disc stays DC-coupled to csa_out. Not built yet. The discriminator's part will build it.
-     - The baseline row and the jitter row on the extracted afe.
+     - The rows csa_baseline and csa_jitter on the extracted afe (both missed, listed on
+       signoff/pending).
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------

@@ -1,5 +1,6 @@
 """Review cases of doc/design_review.rst that a short ngspice run shows, through the project's runner."""
 
+import json
 import re
 
 import pytest
@@ -65,11 +66,12 @@ def test_csa_operating_point_at_ss_through_the_projects_runner(tmp_path):
         *kit.model_lines(slow),
         f".temp {slow.temp:g}",
         (ROOT / "cells/csa.spice").read_text(),
-        "Vdd vdd 0 1.8", "Iref iref 0 0.7u", "Vbl vbl 0 0.6", "Cdet in 0 100f",
+        "Vdd vdd 0 1.8", "Iref iref 0 2u", "Vbl vbl 0 0.6", "Cdet in 0 100f",
         "X1 vdd 0 in out iref vbl csa",
         ".control", "op", "let core_id = @m.x1.xmn1.msky130_fd_pr__nfet_01v8[id]", "print core_id v(out)",
         ".endc", ".end", ""])
     log = spice.run(tmp_path, deck)
     current = float(re.search(r"(?m)^core_id = (\S+)", log)[1])
-    # doc/csa.md gives 7.07 uA at tt; the mirror sets it, so ss stays within a factor of 2
-    assert 3.5e-6 < current < 14e-6
+    # design/afe.json predicts 11.5 uA at iref 2 uA; the mirror sets it, so ss stays within a factor of 2
+    core = json.loads((ROOT / "design/afe.json").read_text())["cells"]["csa"]["currents_ua"]["core"] * 1e-6
+    assert core / 2 < current < core * 2

@@ -95,12 +95,7 @@ class Spec:
 def read_spec(path):
     """The spec file as a Spec; a missing file or field stops with one line naming it."""
     path = pathlib.Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizeError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not TOML ({error})") from None
+    data = _read_toml(path)
 
     def number(section, key):
         try:
@@ -134,12 +129,7 @@ def read_spec(path):
 def read_limits(path):
     """{row name: (bound, 'min' or 'max')} of the limits file's [[spec]] rows that are not stretch rows."""
     path = pathlib.Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizeError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not TOML ({error})") from None
+    data = _read_toml(path)
     rows = {}
     for row in data.get("spec", []):
         if row.get("stretch"):
@@ -151,6 +141,15 @@ def read_limits(path):
         if name not in rows:
             raise SizeError(f"{path}: no [[spec]] row {name}")
     return rows
+
+
+def _read_toml(path):
+    try:
+        return tomllib.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise SizeError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not TOML ({error})") from None
 
 
 def read_fits(folder):
@@ -534,8 +533,7 @@ def _predict(spec, entry, corners, biases, fits):
 
 
 def _corner_vdd(limits, name):
-    data = tomllib.loads(pathlib.Path(limits).read_text())
-    for entry in data.get("corner", []):
+    for entry in _read_toml(limits).get("corner", []):
         if entry.get("name") == name:
             return float(entry.get("vdd", 0))
     raise SizeError(f"{limits}: no corner {name}")

@@ -145,7 +145,7 @@ core-current share's area on MP1 (through CC and Ctot) all slow the slope.
 | 2 | COUT removed, the load left to the discriminator and the wiring | 65.3 |
 | 3 | the CSA's power share raised to 35 uW (first grid) | 67.8 |
 | 4 | the PMOS input as a plain current source (no CC), all gm from MN1, on the second extraction's wiring | 87.5 |
-| the design | attempt 2 with the wiring of the last extraction (in 31.6 fF, inp 47.6 fF, out 23.0 fF) | 77.5 |
+| the design | attempt 2 with the wiring of the last extraction (in 39.1 fF, inp 50.3 fF, out 21.9 fF) | 80.4 |
 
 Attempts 1 to 3 ran on the wiring of the review's study (13.5 fF on in, 17.1 on inp, 15.5 on
 csa_out), and attempt 4 on that of the second extraction (23.5, 36.9 and 19.8 fF); each used the
@@ -171,7 +171,7 @@ The committed sizing (design/afe.json), with its predictions at tt:
 | MNX, MNKT | 4.62, 0.42 | 4 | 11, 1 | discharge 45.5 nA, a unit over 11 |
 | MNK1, MNK2 (nfet lvt) | 4 | 2 | 4 | the network's pair |
 | MPK3, MPK4 | 4 | 4 | 4 | the network's mirror |
-| CF, CC (MIM) | 2.305, 14.335 square | | | 12.05 and 419.6 fF (the kit's model, in an ngspice AC run at tt) |
+| CF, CC (MIM) | 2.31, 14.52 square | | | 12.10 and 430.4 fF (the kit's model, in an ngspice AC run at tt) |
 
 The supply current is 15.5 uA at 1.8 V (27.9 uW predicted), of which the core takes 11.5 uA.
 
@@ -181,77 +181,84 @@ The predictions are design/afe.json's. The schematic figures are `signoff sim si
 pulse --schematic --corner C` and `... noise ...` with `--samples 40` for the mismatch rows, on the
 committed netlists. The extracted figures are `signoff run signoff/afe.toml -v`, verdict SIGNOFF
 OPEN. MN1's gm on the schematic is ngspice's .op of cells/csa.spice through the project's runner
-(tests/test_size.py). All runs were made on the committed sizing of this section, 2026-12-20.
+(tests/test_size.py). All runs were made on the design files of the commit that brings this text,
+2026-12-20, whose sizing carries the wiring of the extraction of commit c3fb9d8.
 
 | figure | share | predicted tt, ss, ff | schematic tt, ss, ff | extracted tt, ss, ff |
 |---|---|---|---|---|
 | MN1 gm (uS) | | 247, 219, 287 | 220, 204, 242 | |
-| sensitivity (mV/fC) | >= 65 | 73.8, 67.0, 81.8 | 104.1, 80.7, 133.2 | 79.8, 64.6, 100.6 |
-| ENC (e-) | <= 154 | 117.4, 137.6, 95.0 | 129.5, 160.4, 105.2 | 150.7, 184.5, 118.7 |
-| csa_jitter (ps) | <= 60 | 62.9, 77.5, 47.3 | 54.3, 57.2, 50.3 | 82.4, 88.0, 76.2 |
-| baseline sigma (e-, 40 samples) | <= 280 | 249, 276, 225 | 161, 208, 125 | 213, 266, 169 |
-| core current, supply power sigma/mean at tt | <= 0.05 | 0.049 | 0.062 | 0.095 |
+| sensitivity (mV/fC) | >= 65 | 73.7, 66.9, 81.7 | 103.5, 80.3, 132.6 | 79.4, 64.4, 100.2 |
+| ENC (e-) | <= 154 | 118.9, 139.4, 96.3 | 129.8, 160.8, 105.3 | 151.0, 184.8, 118.9 |
+| csa_jitter (ps) | <= 60 | 65.3, 80.4, 49.1 | 54.1, 57.0, 50.2 | 82.2, 87.8, 76.0 |
+| baseline sigma (e-, 40 samples) | <= 280 | 250, 277, 225 | 162, 209, 126 | 278, 348, 221 |
+| core current, supply power sigma/mean at tt | <= 0.05 | 0.049 | 0.062 | 0.092 |
 | CSA supply power (uW) | <= 28 | 27.9 at every corner | 26.2, 26.5, 25.6 | 26.2, 26.7, 25.3 |
 
 Predicted gm lies 12, 7 and 19 % above the .op, most of it the core current (11.5 uA predicted, 10.5
-uA in the .op, where MP1 holds a smaller VDS than MPREF). Predicted ENC lies 9, 14 and 10 % under the
+uA in the .op, where MP1 holds a smaller VDS than MPREF). Predicted ENC lies 8, 13 and 9 % under the
 schematic. Both stay within the 25 % of the specification's own rows, so whittle:predict:gm and
 whittle:predict:enc have left signoff/pending.
 
-The schematic's step is about 25 % above Q/CF (104 mV/fC at tt against 83 for CF's 12.05 fF), and
-it rises for about 18 ns after the charge, while the extracted step sits near Q/(CF + 1.25 fF of
+The schematic's step is about 25 % above Q/CF (103.5 mV/fC at tt against 83 for CF's 12.1 fF), and
+it rises for about 18 ns after the charge, while the extracted step sits near Q/(CF + 1.26 fF of
 wiring). The cause of the schematic's excess was not found in this work, and the prediction follows
 the extracted figure. Its time over threshold cannot be judged before the discriminator exists.
 
-On the extracted afe the baseline, the power and the rows' own limits hold. The shares that are
-missed stand on signoff/pending with their figures:
+On the extracted afe the power and the rows' own limits hold. The shares that are missed stand on
+signoff/pending with their figures:
 
 | share | extracted, worst corner | miss |
 |---|---|---|
-| sensitivity >= 65 mV/fC | 64.6 at ss | whittle:miss:sensitivity_share (the row's 50 holds) |
-| ENC <= 154 e- | 184.5 at ss | whittle:miss:enc_share (the row's 200 holds) |
-| csa_jitter <= 60 ps | 88.0 at ss | whittle:miss:csa_jitter, out of reach (above) |
-| core current <= 0.05 | 0.095 at tt | whittle:miss:core_current |
+| sensitivity >= 65 mV/fC | 64.4 at ss | whittle:miss:sensitivity_share (the row's 50 holds) |
+| ENC <= 154 e- | 184.8 at ss | whittle:miss:enc_share (the row's 200 holds) |
+| csa_jitter <= 60 ps | 87.8 at ss | whittle:miss:csa_jitter, out of reach (above) |
+| baseline <= 280 e- | 348 at ss | whittle:miss:baseline |
+| core current <= 0.05 | 0.092 at tt | whittle:miss:core_current |
 
-The core current misses by more on the extracted netlist than on the schematic (0.095 against
+The baseline share sits at its edge. The layout of commit c3fb9d8, whose CF and CC differ from this
+one's by 0.2 and 1.3 % of their side, gave 213, 266 and 169 e- at tt, ss and ff, and this one gives
+278, 348 and 221 e-. Both moved together at every corner, which the draws of the 40 samples do when
+the extracted devices are numbered anew. The schematic stays near 160 to 210 e-, so the extraction's
+wiring and its fingers drawn one by one add to the spread.
+
+The core current misses by more on the extracted netlist than on the schematic (0.092 against
 0.062), and the prediction (0.049) lies under both. A scratch Monte Carlo of the schematic at tt
 (40 samples each) pointed at the mirror: four times the area of MPREF, MPA, MPX and MP1 took the
 spread from 0.061 to 0.034, four times MPA and MPX alone to 0.052, and four times MNCN, MND and MNB
 or MPCP and MP2 left it at 0.059 and 0.061. Why the extraction adds half again was not found.
 
-The wiring that the prediction carries comes from the extraction before the committed sizing (in
-31.6 fF, inp 47.6 fF, csa_out 23.0 fF, 1.28 fF between in and out). The extraction of the committed
-layout holds more on in (39.1 fF, with MN1 at 26 fingers) and about the same elsewhere (inp 50.3 fF,
-csa_out 21.9 fF, 1.25 fF). Each pass of sizing and extraction has moved these numbers, so the
-prediction lags the layout by one pass.
+The wiring that the prediction carries comes from the extraction of commit c3fb9d8 (in 39.1 fF, inp
+50.3 fF, csa_out 21.9 fF, 1.25 fF between in and out). Sized on it, the csa changed only in CF and CC,
+and the extraction of the committed layout holds 39.6, 50.9, 21.9 and 1.26 fF, within 1.2 % of what
+the sizing used. The earlier passes had moved these numbers by up to a third each time.
 
 ### Cf window at ss and ff (DR-11)
 
 | corner | MIM CF | with 1.25 fF of layout | figure | bound |
 |---|---|---|---|---|
-| ss, cap high (x1.115) | 13.44 fF | 14.69 fF | extracted 64.6 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
-| ff, cap low (x0.89) | 10.72 fF | 11.97 fF | 10 fC swing 0.84 V | < 1.05 V (plan) |
-| any corner, CF doubled (fault) | | | extracted 32.6 to 45.7 mV/fC | < 50 mV/fC |
+| ss, cap high (x1.115) | 13.49 fF | 14.75 fF | extracted 64.4 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
+| ff, cap low (x0.89) | 10.77 fF | 12.03 fF | 10 fC swing 0.83 V | < 1.05 V (plan) |
+| any corner, CF doubled (fault) | | | extracted 32.4 to 45.4 mV/fC | < 50 mV/fC |
 
 ## Signed-off figures (extracted RC netlist of afe)
 
-From the `signoff run` above. DRC (KLayout deck and Magic), LVS (21 devices, 6 ports) and PEX (266.9
+From the `signoff run` above. DRC (KLayout deck and Magic), LVS (21 devices, 6 ports) and PEX (267.5
 fF of wiring) pass for csa and afe.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pulse.sensitivity_mv_fc | >= 50 | 79.8 | 64.6 | 100.6 | 79.9 | 79.7 |
-| noise.enc_e | <= 200 | 150.7 | 184.5 | 118.7 | 150.5 | 150.8 |
-| csa_baseline (own row, 40 samples) | <= 280 e- sigma | 213.1 | 265.9 | 169.2 | | |
-| csa_core_range (own row, 40 samples) | 14 to 42 uW | 21.8 to 32.2 | | | | |
-| csa_core_mismatch (own stretch row) | <= 0.05 | 0.095 | | | | |
-| csa_jitter (own stretch row) | <= 60 ps | 82.4 | 88.0 | 76.2 | 81.6 | 83.5 |
-| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 133.5, 33.8 | | | | |
+| pulse.sensitivity_mv_fc | >= 50 | 79.4 | 64.4 | 100.2 | 79.6 | 79.4 |
+| noise.enc_e | <= 200 | 151.0 | 184.8 | 118.9 | 150.8 | 151.1 |
+| csa_core_range (own row, 40 samples) | 14 to 42 uW | 21.1 to 32.4 | | | | |
+| csa_baseline (own stretch row, 40 samples) | <= 280 e- sigma | 277.8 | 348.2 | 220.9 | | |
+| csa_core_mismatch (own stretch row) | <= 0.05 | 0.092 | | | | |
+| csa_jitter (own stretch row) | <= 60 ps | 82.2 | 87.8 | 76.0 | 81.4 | 83.3 |
+| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 133.5, 34.0 | | | | |
 
-Planted faults of this cell, from the same run: feedback_cap_doubled gives 32.6 to 45.7 mV/fC
+Planted faults of this cell, from the same run: feedback_cap_doubled gives 32.4 to 45.4 mV/fC
 (sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
 fails DRC (1,550 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt check.
 
-The layout is far wider than the stretch goal. CC (14.3 um square) and the 26 fingers of MN1 and 23 of
+The layout is far wider than the stretch goal. CC (14.5 um square) and the 26 fingers of MN1 and 23 of
 MP1 lie in one row each, and the long bias devices too. Folding them is left to the channel's layout
 issue.
