@@ -107,7 +107,7 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - The csa has one network, on the NMOS gate. The PMOS gate is biased from the reference mirror
        through a pseudo-resistor, which sets the current.
      - ``tests/test_review_cases.py`` runs the case deck below. The project's row csa_core_range
-       holds the CSA's power in 40 mismatch samples.
+       holds the CSA's power in 40 mismatch samples, and is missed (whittle:miss:core_range).
    * - case 2
      - high
      - The jitter bench's noise sources stand for the CSA alone, so the discriminator's own noise is
@@ -180,9 +180,9 @@ The csa does it differently. Its one Krummenacher network sits on the NMOS gate,
 It sets the output level and discharges CF. The PMOS gate is biased from the reference diode MPREF
 through the pseudo-resistor MPR (about 100 MOhm, set by MPD at the current Ib of MND), so MP1 mirrors
 MPREF and fixes the core current. The project's row ``csa_core_range`` in signoff/afe.toml holds
-the CSA's supply power between 14 and 42 uW (half and one and a half times its 28 uW share) in each
-of 40 mismatch samples at tt on the extracted netlist, and doc/csa.md gives the spread of the run
-that made it.
+the CSA's supply power between 9 and 30 uW in each of 40 mismatch samples at tt on the extracted
+netlist. The sized csa draws 26.2 uW and spreads from 21.1 to 32.4 uW over the samples, so the row
+is printed as a stretch row and the miss stands on signoff/pending. doc/csa.md gives the run.
 
 Case 2: the jitter figure leaves out the discriminator's own noise
 ------------------------------------------------------------------

@@ -23,12 +23,12 @@ import pandas as pd
 from whittle import kit, predict, table
 
 FINGER_UM = 1.0  # the tables' finger width; every table-sized device draws whole fingers of it (DR-12)
-GRID_UM = 0.005
+GRID_UM = 0.005  # the layout's grid
 
 # bias points of the table lookups
 VDS_INPUT = 0.4  # MN1's drain, one cascode VGS under vcn (0.14 to 0.21 V in the committed csa's .op)
 VDS_PMOS_INPUT = 0.3  # MP1 keeps about 0.26 V under its cascode (doc/csa.md)
-VDS_CASCODE = 0.5
+VDS_CASCODE = 0.5  # the cascodes hold most of the swing about the 0.6 V baseline
 VDS_NETWORK = 0.6  # the network's devices hold about a third of the rail each
 VSB_NETWORK = 0.2  # the pair's tail sits about 0.2 V up with vbl at 0.6 V
 
@@ -53,10 +53,10 @@ FIXED = {
 }
 
 # the search grid
-INPUT_LENGTHS = (0.15, 0.18)
-INPUT_GM_ID = (15, 18, 21, 24)
-PMOS_LENGTHS = (0.5, 0.7, 1.0)
-REFERENCE_FINGERS = range(2, 11)
+INPUT_LENGTHS = (0.15, 0.18)  # short for gm per capacitance; flicker stays a tenth of the noise
+INPUT_GM_ID = (15, 18, 21, 24)  # moderate inversion: gm per current and per capacitance both hold up
+PMOS_LENGTHS = (0.5, 0.7, 1.0)  # long enough for the reference mirror to match
+REFERENCE_FINGERS = range(2, 11)  # two or more keep the reference loop's gain at a half or less
 PMOS_FINGERS = range(4, 33)
 COUPLINGS = (3, 4)  # CC over MP1's gate load: MP1 keeps 75 to 80 % of its gm
 FEEDBACK_STEPS = (1.0, 1.1, 1.2, 1.3)  # Cf from its least value up: less noise, less gain
@@ -163,7 +163,7 @@ def read_fits(folder):
         raise SizeError(f"{path}: no Pelgrom fit; run `whittle table` first") from None
     except (ValueError, AttributeError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise SizeError(f"{path}: garbled ({str(error).splitlines()[0][:80]})") from None
-    for device in (PMOS, LVT):
+    for device in (NMOS, PMOS, LVT):
         if device not in fits:
             raise SizeError(f"{path}: no fit for {device}; run `whittle table` with it")
         if not all(math.isfinite(value) and value > 0 for value in fits[device]):
@@ -249,7 +249,7 @@ class Candidate:
 
 def currents(spec, candidate):
     """Branch currents (A). MPA, MPX and MP1's fingers copy the reference diode's; MNCN and MNB carry
-    MPA's unit, and MND a fraction of it, which flows back into the diode beside iref."""
+    MPA's unit, and MND MND_RATIO of it, which flows back into the diode beside iref."""
     loop = MND_RATIO / candidate.reference_fingers
     reference = spec.iref / (1 - loop)
     unit = reference / candidate.reference_fingers

@@ -60,8 +60,8 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
 sizes the csa (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass) and prints signoff/pending last.
 
-Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 394 s from the tests to the verdict
-in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 5f67b52,
-2026-12-20). Of that, `make test` (149 tests) took 54 s, `make tables` 162 s and the sign-off's spec
-check 142 s, most of it in the 40 mismatch samples of the pulse bench on the extracted netlist. The
-planted faults took 30 s.
+Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1752 s from the tests to the verdict
+in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit b923753,
+2026-12-20). Of that, `make test` (222 tests) took 84 s, `make tables` 141 s and the sign-off's spec
+check 1394 s, most of it in the 120 mismatch samples of the pulse bench (40 each at tt, ss and ff) on
+the extracted netlist. The planted faults took 113 s.

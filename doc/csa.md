@@ -96,7 +96,10 @@ at every corner. MND (equal to MNCN) returns one unit into the diode beside iref
 iref N/(N - 1). That return is a positive loop of gain 1/N, which multiplies the mismatch of MPA and
 MND into the core current by 1/(N - 1). The first sizing pass put MND at 20 um to weaken the loop,
 and the extracted csa at ss then settled with 3.2 uA in MND instead of 0.2 uA (the kit's ss model has a
-negative Pclm at that length, DR-17), so MND keeps MNCN's 8 um.
+negative Pclm at that length, DR-17), so MND keeps MNCN's 8 um. iref is 2 uA. With the first cut's
+0.7 uA, a reference large enough for the core-current share runs each of its fingers, and so each of
+MP1's, at so little current that the core needs more fingers than the power and jitter shares allow.
+No size kept that share (20.8 % short at best).
 
 MP1 has as many fingers as the core current needs at the reference's current density, and its gm/ID
 follows from the table. CC is three or four times MP1's gate load (with inp's wiring), which keeps 75
@@ -150,9 +153,9 @@ core-current share's area on MP1 (through CC and Ctot) all slow the slope.
 Attempts 1 to 3 ran on the wiring of the review's study (13.5 fF on in, 17.1 on inp, 15.5 on
 csa_out), and attempt 4 on that of the second extraction (23.5, 36.9 and 19.8 fF); each used the
 search grid of its time. The sized csa is larger than the first cut, so its own extraction carries
-more wiring, and each pass of sizing and extraction added some. Moving jitter from the discriminator's share cannot close
-the gap either, since the row keeps its margin only while the two shares add in quadrature to 76.9 ps.
-The miss stands on signoff/pending as whittle:miss:csa_jitter.
+more wiring, and each pass of sizing and extraction added some. Moving jitter from the
+discriminator's share cannot close the gap either, since the row keeps its margin only while the two
+shares add in quadrature to 76.9 ps. The miss stands on signoff/pending as whittle:miss:csa_jitter.
 
 ## Sizes (xschem/csa.tcl)
 
@@ -214,6 +217,7 @@ signoff/pending with their figures:
 | csa_jitter <= 60 ps | 87.8 at ss | whittle:miss:csa_jitter, out of reach (above) |
 | baseline <= 280 e- | 348 at ss | whittle:miss:baseline |
 | core current <= 0.05 | 0.092 at tt | whittle:miss:core_current |
+| every sample's power within 9 to 30 uW (the first cut's row) | 32.4 uW in one sample at tt | whittle:miss:core_range |
 
 The baseline share sits at its edge. The layout of commit c3fb9d8, whose CF and CC differ from this
 one's by 0.2 and 1.3 % of their side, gave 213, 266 and 169 e- at tt, ss and ff, and this one gives
@@ -225,7 +229,9 @@ The core current misses by more on the extracted netlist than on the schematic (
 0.062), and the prediction (0.049) lies under both. A scratch Monte Carlo of the schematic at tt
 (40 samples each) pointed at the mirror: four times the area of MPREF, MPA, MPX and MP1 took the
 spread from 0.061 to 0.034, four times MPA and MPX alone to 0.052, and four times MNCN, MND and MNB
-or MPCP and MP2 left it at 0.059 and 0.061. Why the extraction adds half again was not found.
+or MPCP and MP2 left it at 0.059 and 0.061. The same Monte Carlo gives 0.091 on the extracted netlist,
+but the schematic with MP1 and MPREF split into single-finger devices, as the extraction lists them,
+stays at 0.061 and 0.062. Why the extraction adds half again was not found.
 
 The wiring that the prediction carries comes from the extraction of commit c3fb9d8 (in 39.1 fF, inp
 50.3 fF, csa_out 21.9 fF, 1.25 fF between in and out). Sized on it, the csa changed only in CF and CC,
@@ -249,7 +255,8 @@ fF of wiring) pass for csa and afe.
 |---|---|---|---|---|---|---|
 | pulse.sensitivity_mv_fc | >= 50 | 79.4 | 64.4 | 100.2 | 79.6 | 79.4 |
 | noise.enc_e | <= 200 | 151.0 | 184.8 | 118.9 | 150.8 | 151.1 |
-| csa_core_range (own row, 40 samples) | 14 to 42 uW | 21.1 to 32.4 | | | | |
+| csa_power (own row) | <= 28 uW | 26.2 | 26.7 | 25.3 | 25.9 | 26.4 |
+| csa_core_range (own stretch row, 40 samples) | 9 to 30 uW | 21.1 to 32.4 | | | | |
 | csa_baseline (own stretch row, 40 samples) | <= 280 e- sigma | 277.8 | 348.2 | 220.9 | | |
 | csa_core_mismatch (own stretch row) | <= 0.05 | 0.092 | | | | |
 | csa_jitter (own stretch row) | <= 60 ps | 82.2 | 87.8 | 76.0 | 81.4 | 83.3 |
