@@ -216,6 +216,15 @@ def test_shares_that_no_size_meets_write_nothing(tmp_path, sizing_tables, monkey
     assert not (out / "design").exists() and not (out / "cells").exists()
 
 
+def test_a_netlist_that_cannot_be_made_writes_nothing(tmp_path, sizing_tables, monkeypatch, capsys):
+    monkeypatch.setenv("XSCHEM", str(tmp_path / "no-xschem"))
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100)
+    status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
+    error = capsys.readouterr().err.strip()
+    assert status == 2 and len(error.splitlines()) == 1 and "make netlist failed" in error
+    assert not (out / "design").exists() and not (out / "cells").exists()
+
+
 def test_a_corner_the_tables_lack_fails(tmp_path, sizing_tables, monkeypatch, capsys):
     status, out = size_cli(tmp_path, SPEC, sizing_tables, monkeypatch)
     error = capsys.readouterr().err.strip()

@@ -192,8 +192,11 @@ def run_size(arguments):
         (stage / "xschem").mkdir()
         (stage / "design" / "afe.json").write_text(json.dumps(content, indent=1, sort_keys=True) + "\n")
         (stage / "xschem" / "csa.tcl").write_text(afe.tcl(values, arguments.spec.as_posix()))
-        done = subprocess.run(["make", "--no-print-directory", "-s", "netlist", f"GEN={stage}",
-                               f"PARAMS={stage / 'xschem' / 'csa.tcl'}"], capture_output=True, text=True)
+        try:
+            done = subprocess.run(["make", "--no-print-directory", "-s", "netlist", f"GEN={stage}",
+                                   f"PARAMS={stage / 'xschem' / 'csa.tcl'}"], capture_output=True, text=True)
+        except OSError:
+            raise afe.SizeError("make is not on PATH; the netlists come from the Makefile's xschem call") from None
         if done.returncode != 0:
             last = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
             raise afe.SizeError(f"make netlist failed on the sized parameters: {last[-1][:160]}")

@@ -58,7 +58,8 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 ## CI
 
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
-sizes the csa (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass) and prints signoff/pending last.
+sizes the csa (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
+and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1752 s from the tests to the verdict
 in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit b923753,

@@ -217,7 +217,7 @@ signoff/pending with their figures:
 | csa_jitter <= 60 ps | 87.8 at ss | whittle:miss:csa_jitter, out of reach (above) |
 | baseline <= 280 e- | 348 at ss | whittle:miss:baseline |
 | core current <= 0.05 | 0.092 at tt | whittle:miss:core_current |
-| every sample's power within 9 to 30 uW (the first cut's row) | 32.4 uW in one sample at tt | whittle:miss:core_range |
+| every sample's power within 9 to 30 uW (the first cut's row) | 3 of 40 samples above 30 uW at tt, up to 32.4 | whittle:miss:core_range |
 
 The baseline share sits at its edge. The layout of commit c3fb9d8, whose CF and CC differ from this
 one's by 0.2 and 1.3 % of their side, gave 213, 266 and 169 e- at tt, ss and ff, and this one gives
