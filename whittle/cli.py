@@ -181,7 +181,7 @@ def run_size(arguments):
         raise UsageError("run whittle size from the project's root: the netlists come from its Makefile")
     spec = afe.read_spec(arguments.spec)
     candidate, predictions, held = afe.size(spec, arguments.tables)
-    values = afe.parameters(candidate, spec)
+    values = afe.parameters(candidate)
     content = afe.design(spec, candidate, predictions, held, values)
 
     out = arguments.out

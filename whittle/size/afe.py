@@ -598,7 +598,7 @@ def _discharge_choices(unit):
     return [fingers for fingers in DISCHARGE_FINGERS if 30e-9 <= unit / fingers <= 120e-9]
 
 
-def parameters(candidate, spec):
+def parameters(candidate):
     """The xschem parameters of csa ({key: um or finger count}), snapped to the grid."""
     unit = (FINGER_UM, candidate.pmos_l)
     values = {
@@ -622,7 +622,6 @@ def parameters(candidate, spec):
     for key, capacitance in (("cf", candidate.cf), ("cc", candidate.cc)):
         found[f"{key}_w"] = found[f"{key}_l"] = _side(capacitance)
     return found
-
 
 
 GENERATOR = "whittle size afe (whittle/size/afe.py)"
