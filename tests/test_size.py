@@ -72,6 +72,12 @@ def test_a_bad_spec_field_names_itself(tmp_path, key, value, words):
         afe.read_spec(write_spec(tmp_path, **{key: value}))
 
 
+def test_a_supply_the_corners_do_not_share_fails(tmp_path, sizing_tables):
+    spec = afe.read_spec(write_spec(tmp_path, vdd=1.9, limits=f'"{TT_LIMITS}"'))
+    with pytest.raises(afe.SizeError, match="operating.vdd = 1.9 V but corner tt"):
+        afe.size(spec, sizing_tables)
+
+
 def test_a_spec_without_a_field_names_it(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(SPEC.read_text().replace("baseline_e = 280\n", ""))

@@ -120,6 +120,15 @@ def test_lookup_inside_lies_between_its_neighbours(nfet):
     assert nfet.look_up("ID_W", L=0.5, VDS=0.9, VSB=0.15, VGS=0.8) < short
 
 
+def test_curves_are_the_lookup_along_the_gate_grid(nfet):
+    found = nfet.curves(("ID", "GM"), L=0.75, VDS=0.9, VSB=0.15)
+    gates = nfet.axes["VGS"]
+    for name in ("ID", "GM"):
+        assert np.allclose(found[name], nfet.look_up(name, L=0.75, VDS=0.9, VSB=0.15, VGS=gates), rtol=1e-12, atol=0)
+    with pytest.raises(table.TableError, match="L = 1.0001 um is outside"):
+        nfet.curves(("ID",), L=1.0001, VDS=0.9, VSB=0)
+
+
 @pytest.mark.parametrize("point, words", [
     (dict(L=1.0001, VDS=0.9, VSB=0, VGS=0.8), "L = 1.0001 um is outside the table's grid (0.18 to 1 um)"),
     (dict(L=0.179, VDS=0.9, VSB=0, VGS=0.8), "L = 0.179 um is outside"),

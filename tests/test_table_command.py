@@ -69,12 +69,16 @@ def test_a_limits_file_without_temperatures_fails(tmp_path):
     limits.write_text('kind = "analog"\n')
     with pytest.raises(kit.KitError, match="no \\[\\[corner\\]\\]"):
         kit.corners(limits)
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "high"\ntemp = 27\n')
+    with pytest.raises(kit.KitError, match="corner tt has vdd 'high'"):
+        kit.corners(limits)
 
 
 def test_corner_temperatures_and_passives_follow_the_specification():
     corners = kit.corners()
     temperatures = {name: corner.temp for name, corner in corners.items()}
     assert temperatures == {"tt": 27, "ss": 85, "ff": -40, "sf": 27, "fs": 27}
+    assert {corner.vdd for corner in corners.values()} == {1.8}
     slow = "\n".join(kit.model_lines(corners["ss"]))
     assert "parameters_fet_ss.spice" in slow and "parameters_res_high.spice" in slow
     assert "res_high__cap_high.spice" in slow and "res_nom" not in slow

@@ -46,6 +46,7 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    vdd: float | None = None
 
 
 def device(name):
@@ -71,7 +72,11 @@ def corners(limits=LIMITS):
             raise KitError(f"{limits}: a [[corner]] needs name, process and temp: {entry}") from None
         if process not in ("tt", "ss", "ff", "sf", "fs"):
             raise KitError(f"{limits}: corner {name} has process {process!r}")
-        found[name] = Corner(name, process, temp, entry.get("res", "typ"), entry.get("cap", "typ"))
+        vdd = entry.get("vdd")
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float))):
+            raise KitError(f"{limits}: corner {name} has vdd {vdd!r}")
+        found[name] = Corner(name, process, temp, entry.get("res", "typ"), entry.get("cap", "typ"),
+                             None if vdd is None else float(vdd))
     if not found:
         raise KitError(f"{limits}: no [[corner]]")
     return found

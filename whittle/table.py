@@ -309,8 +309,7 @@ class Table:
                 raise TableError(f"{self.path}: {axis} takes one value")
             self._inside(axis, value)
         vgs = self.axes["VGS"]
-        corners = [(i, j, k, a * b * c) for i, a in _bracket(self.axes["L"], L)
-                   for j, b in _bracket(self.axes["VSB"], VSB) for k, c in _bracket(self.axes["VDS"], VDS)]
+        corners = self._weights(L, VDS, VSB)
 
         def curve(name):
             if name == "VGS":
@@ -343,6 +342,20 @@ class Table:
         if column == "VGS":
             return _result(gates if np.ndim(GM_ID) else gates[0], GM_ID)
         return self.look_up(column, L=L, VDS=VDS, VSB=VSB, VGS=gates if np.ndim(GM_ID) else gates[0])
+
+    def curves(self, names, *, L, VDS, VSB):
+        """{column: its values along the VGS grid} at one (L, VDS, VSB), interpolated as look_up does;
+        an axis off the grid raises TableError."""
+        for axis, value in (("L", L), ("VSB", VSB), ("VDS", VDS)):
+            if np.ndim(value) != 0:
+                raise TableError(f"{self.path}: {axis} takes one value")
+            self._inside(axis, value)
+        weights = self._weights(L, VDS, VSB)
+        return {name: sum(weight * self.data[name][i, j, k] for i, j, k, weight in weights) for name in names}
+
+    def _weights(self, L, VDS, VSB):
+        return [(i, j, k, a * b * c) for i, a in _bracket(self.axes["L"], L)
+                for j, b in _bracket(self.axes["VSB"], VSB) for k, c in _bracket(self.axes["VDS"], VDS)]
 
     @staticmethod
     def _crossing(smooth, gates, ratios, target):

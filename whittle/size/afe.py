@@ -179,15 +179,11 @@ class Bias:
 
     @functools.lru_cache(maxsize=None)
     def _curves(self, length, vds, vsb):
-        axes = self.data.axes
-        for axis, value in (("L", length), ("VDS", vds), ("VSB", vsb)):
-            if not axes[axis][0] - 1e-9 <= value <= axes[axis][-1] + 1e-9:
-                raise SizeError(f"{self.data.path}: {axis} = {value:g} is outside the table's grid")
-        weights = [(i, j, k, a * b * c) for i, a in table._bracket(axes["L"], length)
-                   for j, b in table._bracket(axes["VSB"], vsb) for k, c in table._bracket(axes["VDS"], vds)]
-        gates = axes["VGS"]
-        columns = {name: sum(weight * self.data.data[name][i, j, k] for i, j, k, weight in weights)
-                   for name in ("ID", "GM", "GDS", "CGG", "CDD", "STH", "SFL")}
+        try:
+            columns = self.data.curves(("ID", "GM", "GDS", "CGG", "CDD", "STH", "SFL"), L=length, VDS=vds, VSB=vsb)
+        except table.TableError as error:
+            raise SizeError(str(error)) from None
+        gates = self.data.axes["VGS"]
         # Keep the curve above its last step that does not rise: at -40 C the deep subthreshold currents
         # are numerical residue of either sign.
         steps = np.flatnonzero(~(np.diff(columns["ID"]) > 0) | (columns["ID"][1:] <= 0))
@@ -447,9 +443,9 @@ def size(spec, folder, corner_names=None):
             raise SizeError(f"unknown corner {unknown[0]!r}; {spec.limits} has {', '.join(corners)}")
         corners = {name: corners[name] for name in corner_names}
     for name, corner in corners.items():
-        vdd = _corner_vdd(spec.limits, name)
-        if abs(vdd - spec.vdd) > 1e-9:
-            raise SizeError(f"{spec.path}: operating.vdd = {spec.vdd:g} V but corner {name} of {spec.limits} has {vdd:g} V")
+        if corner.vdd is None or abs(corner.vdd - spec.vdd) > 1e-9:
+            raise SizeError(f"{spec.path}: operating.vdd = {spec.vdd:g} V but corner {name} of {spec.limits} "
+                            f"has {corner.vdd} V")
     biases = load_tables(folder, corners)
     fits = read_fits(folder)
     held = shares(spec, rows)
@@ -530,13 +526,6 @@ def _predict(spec, entry, corners, biases, fits):
         return {name: evaluate(spec, entry, corner, biases[name], fits) for name, corner in corners.items()}
     except SizeError:
         return None
-
-
-def _corner_vdd(limits, name):
-    for entry in _read_toml(limits).get("corner", []):
-        if entry.get("name") == name:
-            return float(entry.get("vdd", 0))
-    raise SizeError(f"{limits}: no corner {name}")
 
 
 def _key(entry):
