@@ -7,17 +7,20 @@
 .param qin = 2f        $ test charge
 .param qth = 0.5f      $ discriminator threshold
 .param tq = 1n         $ length of the charge pulse
-.param cdisc = 15f     $ disc's expected input capacitance (specs/pixel_afe.toml), until disc is placed in afe
+.param idisc_a = 0.5u  $ reference current drawn from the idisc port
+.param vth_v = 0.65    $ threshold port about the 0.5 fC level, so the disc's input is as in operation
 
 Vdd vdd 0 {vdd}
+Vdisc vdd_disc 0 {vdd}
 Vss vss 0 0
 Iref iref 0 {iref_a}
+Idisc idisc 0 {idisc_a}
+Vth vth 0 {vth_v}
 Vbl vbl 0 {vbl_v}
 Cdet in 0 100f
 * current out of the input node: electrons in; also the .noise input
 Iq in 0 dc 0 ac 1 pulse(0 {qin/tq} 20n 100p 100p {tq - 100p})
-Xdut vdd vss in csa_out iref vbl afe
-Cdisc csa_out 0 {cdisc}
+Xdut vdd vss in csa_out iref vbl vdd_disc vth idisc hit afe
 * the test charge in electrons and the threshold's share of it, for the control block
 .csparam qin_e = {qin / 1.602176634e-19}
 .csparam qth_share = {qth / qin}

@@ -38,7 +38,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - high
      - Benches that probe inner nets give void runs under a layout fault, so no such fault is caught.
      - csa_out is a port of afe, labelled on metal in the top cell, and the benches probe ports only.
-       Built for the csa. The disc and trim DAC faults follow their cells.
+       Built for the csa and the disc (vth and hit are labelled in the top cell too). The disc and trim
+       DAC faults follow the trim bench and the DAC.
      - ``tests/test_layout.py::test_afe_ports_are_labelled_on_metal``. The faults check of
        ``signoff run signoff/afe.toml`` fails feedback_cap_doubled's sensitivity row with a figure
        (doc/csa.md).
@@ -119,18 +120,21 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - high
      - The CSA's baseline spreads about 950 e- at ss, which a 4-bit trim cannot bring to 60 e-.
      - The threshold budget of the architecture, split between the CSA baseline and the disc offset.
-       ``whittle size afe`` sizes the Krummenacher pair and mirror for the baseline share. The disc
-       offset and the trim are not built yet.
-     - The project's row csa_baseline (40 samples at tt, ss and ff), missed at 348 e- at ss and listed
-       as ``whittle:miss:baseline``, the disc offset row and the trim bench to come.
+       ``whittle size afe`` sizes the Krummenacher pair and mirror for the baseline share and the disc's
+       pair for the offset share, which no pair within the CSA's 15 fF load meets (doc/disc.md). The
+       trim is not built yet.
+     - The project's rows csa_baseline and disc_offset on the offset bench (40 samples at tt, ss and
+       ff), both missed and listed (``whittle:miss:baseline``, ``whittle:miss:disc_offset``), and the
+       trim bench to come.
    * - DR-14
      - high
      - Jitter on the extracted afe reaches 81 ps at ss before the disc's load and own noise.
      - The jitter budget on the extracted netlist with the disc's input load. ``whittle size afe``
-       predicts the CSA's noise over slope with 15 fF for the disc and the extracted wiring. The
-       jitter bench is not built yet.
-     - The project's row csa_jitter on the extracted afe (87.8 ps at ss, out of reach and listed as
-       ``whittle:miss:csa_jitter``), and the jitter bench at five corners to come.
+       sizes the disc within the 15 fF the CSA is sized for, predicts the CSA's noise over slope with
+       csa_out's wiring from the extraction of csa and disc together, and the disc's own noise over the
+       same slope. The jitter bench is not built yet.
+     - The project's row csa_jitter on the extracted afe with the disc in place (out of reach and
+       listed as ``whittle:miss:csa_jitter``), and the jitter bench at five corners to come.
    * - DR-15
      - medium
      - trnoise does not repeat under a fixed seed, so a met jitter row would fail CI at random.
@@ -140,8 +144,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
    * - DR-16
      - medium
      - A threshold taken from the schematic sits about 500 e- high on the extracted netlist.
-     - The trim bench takes the threshold from a nominal 0.5 fC pulse on the same netlist. Not built
-       yet. The trim bench will build it.
+     - The trim bench takes the threshold from a nominal 0.5 fC pulse on the same netlist. The pulse
+       bench does so already for its 10 fC time over threshold. The trim bench is not built yet.
      - The trim bench's log and a test against the pulse bench at tt.
    * - DR-17
      - medium
@@ -152,9 +156,9 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
    * - DR-18
      - medium
      - An AC-coupled disc input misses the jitter share and lets the baseline drift with the hit rate.
-     - The disc stays DC-coupled to csa_out. Not built yet. The discriminator's part will build it.
-     - The rows csa_baseline and csa_jitter on the extracted afe (both missed, listed on
-       signoff/pending).
+     - The disc stays DC-coupled to csa_out (xschem/afe.sch, doc/disc.md).
+     - The rows csa_baseline and csa_jitter on the extracted afe with the disc in place (both missed,
+       listed on signoff/pending).
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------

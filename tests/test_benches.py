@@ -46,12 +46,53 @@ def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):
     assert values["csa_power_uw"] == pytest.approx(1.8 * 2, rel=0.01)
 
 
-def test_pulse_baseline_in_electrons(tmp_path):
-    ideal, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
-    assert abs(ideal["baseline_e"]) < 2
-    # 3 mV above vbl at q/Cf = 16.0 uV per electron
-    offset, _ = run(tmp_path, "pulse.sp", "afe_offset.spice")
-    assert offset["baseline_e"] == pytest.approx(3e-3 / (Q / 10e-15), rel=0.01)
+def test_pulse_channel_power_and_threshold(tmp_path):
+    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    # iref and idisc both come from the supplies: 1.8 V x (2 + 0.5) uA
+    assert values["power_uw"] == pytest.approx(1.8 * 2.5, rel=0.01)
+    # the 0.5 fC level on 10 fF
+    assert values["threshold_mv"] == pytest.approx(50.0, rel=0.005)
+
+
+def test_time_over_threshold_of_a_known_discharge(tmp_path):
+    values, _ = run(tmp_path, "pulse.sp", "afe_tot.spice")
+    # 50 nA drains the 10 fC pulse down to the level of 0.5 fC in (10 - 0.5) fC / 50 nA; the 1 ns of the
+    # pulses and their edges move it by under 1 ns
+    assert values["tot_10fc_ns"] == pytest.approx(190.0, abs=1.5)
+
+
+def test_a_hit_that_never_returns_gives_no_time_over_threshold(tmp_path):
+    """The ideal amplifier has no discharge, so 10 fC holds hit high to the end of the run."""
+    values, log = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    assert isinstance(values.get("power_uw"), float), log[-2000:]
+    assert not isinstance(values.get("tot_10fc_ns"), float), log[-2000:]
+
+
+def test_a_hit_that_never_rises_gives_no_time_over_threshold(tmp_path):
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    assert not isinstance(values.get("tot_10fc_ns"), float), log[-2000:]
+    assert not isinstance(values.get("threshold_mv"), float), log[-2000:]
+
+
+def test_offset_bench_baseline_and_disc_offset_in_electrons(tmp_path):
+    # the comparator's 3 ns delay shifts the two ramps' trip points by 0.36 mV each way, and their mean not
+    late, _ = run(tmp_path, "offset.sp", "afe_tot.spice")
+    assert abs(late["baseline_e"]) < 2 and abs(late["disc_offset_mv"]) < 0.02
+    assert late["csa_power_uw"] == pytest.approx(1.8 * 2, rel=0.01)
+    # 3 mV above vbl; the 50 nA drain takes 0.05 fC of the 2 fC during the 1 ns pulse, so the step per
+    # electron is 1.95 fC / 10 fF over the 12,483 electrons of 2 fC, 15.6 uV. The comparator trips with vth
+    # 2 mV under csa_out.
+    offset, _ = run(tmp_path, "offset.sp", "afe_offset.spice")
+    per_electron = 1.95e-15 / 10e-15 / (2e-15 / Q)
+    assert offset["baseline_e"] == pytest.approx(3e-3 / per_electron, rel=0.01)
+    assert offset["disc_offset_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert offset["disc_offset_e"] == pytest.approx(-2e-3 / per_electron, rel=0.02)
+
+
+def test_a_dead_output_gives_no_offsets(tmp_path):
+    values, log = run(tmp_path, "offset.sp", "afe_dead.spice")
+    assert not isinstance(values.get("baseline_e"), float), log[-2000:]
+    assert not isinstance(values.get("disc_offset_e"), float), log[-2000:]
 
 
 def test_noise_enc_of_an_ideal_amplifier(tmp_path):
@@ -97,6 +138,22 @@ def test_a_dead_output_gives_no_baseline(tmp_path):
     assert not isinstance(values.get("baseline_e"), float), log[-2000:]
 
 
+def test_a_comparator_that_never_trips_gives_no_offset(tmp_path):
+    """hit stays high for every vth of the sweep: no trip point, so no offset, while the CSA's figures stand."""
+    values, log = run(tmp_path, "offset.sp", "afe_stuck.spice")
+    assert abs(values["baseline_e"]) < 2, log[-2000:]
+    assert not isinstance(values.get("disc_offset_e"), float), log[-2000:]
+    assert not isinstance(values.get("disc_offset_mv"), float), log[-2000:]
+
+
 def test_a_dead_output_gives_no_jitter(tmp_path):
     values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
     assert not isinstance(values.get("csa_jitter_ps"), float), log[-2000:]
+
+
+def test_disc_delay_and_power_of_a_late_comparator(tmp_path):
+    values, _ = run(tmp_path, "pulse.sp", "afe_tot.spice")
+    # hit follows csa_out's crossing of the threshold through the stand-in's 3 ns line
+    assert values["disc_delay_ns"] == pytest.approx(3.0, abs=0.05)
+    # idisc is the only current from vdd_disc: 1.8 V x 0.5 uA
+    assert values["disc_power_uw"] == pytest.approx(0.9, rel=0.01)

@@ -7,7 +7,9 @@ import pytest
 
 from whittle import params
 
-CELLS = {"csa": ["vdd", "vss", "in", "out", "iref", "vbl"], "afe": ["vdd", "vss", "in", "csa_out", "iref", "vbl"]}
+CELLS = {"csa": ["vdd", "vss", "in", "out", "iref", "vbl"],
+         "disc": ["vdd", "vss", "in", "vth", "out", "idisc", "load_in", "load_vth"],
+         "afe": ["vdd", "vss", "in", "csa_out", "iref", "vbl", "vdd_disc", "vth", "idisc", "hit"]}
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -19,13 +21,14 @@ def test_netlist_form(name):
     assert "sch_path" not in text and "sym_path" not in text and "/work" not in text
 
 
-def test_csa_netlist_carries_the_parameter_files_sizes():
-    """Every W and L in cells/csa.spice is a value of xschem/csa.tcl (the layout draws the same file)."""
-    values = params.read("xschem/csa.tcl", "csa")
-    text = pathlib.Path("cells/csa.spice").read_text().replace("\n+", " ")
-    cards = re.findall(r"(?m)^X(\w+) .* sky130_fd_pr__\w+ (?:L=(\S+) W=(\S+)|W=(\S+) L=(\S+))", text)
-    assert len(cards) == 21
+@pytest.mark.parametrize("cell, cards", [("csa", 21), ("disc", 10)])
+def test_netlist_carries_the_parameter_files_sizes(cell, cards):
+    """Every W and L in cells/{cell}.spice is a value of xschem/{cell}.tcl (the layout draws the same file)."""
+    values = params.read(f"xschem/{cell}.tcl", cell)
+    text = pathlib.Path(f"cells/{cell}.spice").read_text().replace("\n+", " ")
+    found = re.findall(r"(?m)^X(\w+) .* sky130_fd_pr__\w+ (?:L=(\S+) W=(\S+)|W=(\S+) L=(\S+))", text)
+    assert len(found) == cards
     numbers = set(values.values())
-    for name, l1, w1, w2, l2 in cards:
+    for name, l1, w1, w2, l2 in found:
         for value in (l1 or l2, w1 or w2):
-            assert float(value) in numbers, f"{name}: {value} is not in xschem/csa.tcl"
+            assert float(value) in numbers, f"{name}: {value} is not in xschem/{cell}.tcl"

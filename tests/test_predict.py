@@ -86,3 +86,33 @@ def test_time_over_threshold_and_power():
     # 9.5 fC at 50 nA = 190 ns, plus a 4 ns rise
     assert predict.time_over_threshold(10e-15, 0.5e-15, 50e-9, 4e-9) == pytest.approx(194e-9)
     assert predict.power(1.8, [10e-6, 2e-6, 0.7e-6]) == pytest.approx(22.86e-6)
+
+
+def test_offset_of_a_pair_with_a_mirror_load():
+    # 13.76 mV um on 12 um2, the load's 5.48 mV um on 16 um2 at a third of the pair's gm, and 50 mV of
+    # ID/gm on 1.58 % um and 0.14 % um: 15.78 + 0.208 + 0.052 mV2
+    sigma = predict.pair_offset(13.76e-3, 12, 5.48e-3, 16, 15e-6, 5e-6, 0.0158, 0.0014, 0.05)
+    assert sigma * 1e3 == pytest.approx(4.005, rel=1e-3)
+
+
+def test_input_capacitance_of_a_balanced_pair():
+    # 26 fF to source and bulk counts half, 4 fF to the drain counts 1 + 15/(2 x 5) times
+    assert predict.pair_input(30e-15, 4e-15, 15e-6, 5e-6) * 1e15 == pytest.approx(23.0)
+
+
+def test_steering_past_the_linear_range_and_inside_it():
+    # 1.5 uA of tail, 15 uS, 30 mV/ns: the linear range 0.1 V lasts 3.33 ns and gathers 2.5 fC of the 6 fC
+    # that 10 fF needs at 0.6 V; the other 3.5 fC come at 1.5 uA in 2.33 ns
+    delay, window = predict.steering(15e-6, 1.5e-6, 10e-15, 0.6, 3e7)
+    assert delay * 1e9 == pytest.approx(5.667, rel=1e-3)
+    assert window * 1e9 == pytest.approx(3.333, rel=1e-3)
+    # 0.5 fC is reached inside the linear range: sqrt(2 x 0.5 fC / (15 uS x 30 mV/ns)) = 1.49 ns
+    delay, window = predict.steering(15e-6, 1.5e-6, 1e-15, 0.5, 3e7)
+    assert delay == window and delay * 1e9 == pytest.approx(1.491, rel=1e-3)
+
+
+def test_comparator_noise_over_its_window():
+    # 5 ns integrates up to 100 MHz: 1e-14 V2/Hz gives 1e-6 V2, and 1e-8 V2 at 1 Hz from 1 MHz adds ln(100) of it
+    assert predict.comparator_noise(1e-14, 1e-8, 5e-9, 1e6) * 1e3 == pytest.approx(1.0228, rel=1e-4)
+    # a window of 1 us ends the band at 500 kHz, below the flicker's start: white noise alone
+    assert predict.comparator_noise(1e-14, 1e-8, 1e-6, 1e6) * 1e6 == pytest.approx(70.71, rel=1e-3)

@@ -10,7 +10,7 @@ import pytest
 
 from whittle import schematic
 
-BIAS_NETS = {"csa": {"vcn", "vcp", "vgr", "kx"}, "afe": set()}
+BIAS_NETS = {"csa": {"vcn", "vcp", "vgr", "kx"}, "disc": set(), "afe": set()}
 
 
 def joined_by_name(drawing, bias):
@@ -39,7 +39,16 @@ def same_nets(drawing, text):
     nodes = netlist_nodes(text)
     spice = {name: nodes.get(f"X{name}", nodes.get(name)) for name in nets}
     assert all(spice.values()), f"instances missing from the netlist: {[k for k, v in spice.items() if not v]}"
-    return {name: spice[name][:len(pins)] for name, pins in nets.items()} == nets
+    # an unnamed drawn net takes xschem's automatic name, one for one
+    given = {}
+    for name, pins in nets.items():
+        for drawn, node in zip(pins, spice[name]):
+            if drawn.startswith("unnamed net") and given.setdefault(drawn, node) != node:
+                return False
+    if len(set(given.values())) != len(given):
+        return False
+    renamed = {name: [given.get(net, net) for net in pins] for name, pins in nets.items()}
+    return {name: spice[name][:len(pins)] for name, pins in nets.items()} == renamed
 
 
 @pytest.mark.parametrize("cell", BIAS_NETS)

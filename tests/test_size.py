@@ -41,11 +41,11 @@ def test_the_committed_spec_reads_and_names_the_locked_limits():
 
 def test_the_benches_use_the_specs_operating_point():
     spec = afe.read_spec(SPEC)
-    for bench in ("pulse.sp", "noise.sp"):
+    for bench in ("pulse.sp", "noise.sp", "offset.sp"):
         text = (ROOT / "benches" / bench).read_text()
         assert re.search(r"(?m)^\.param iref_a = (\S+)u", text)[1] == f"{spec.iref * 1e6:g}"
+        assert re.search(r"(?m)^\.param idisc_a = (\S+)u", text)[1] == f"{spec.idisc * 1e6:g}"
         assert float(re.search(r"(?m)^\.param vbl_v = (\S+)", text)[1]) == spec.vbl
-        assert re.search(r"(?m)^\.param cdisc = (\S+)f", text)[1] == f"{spec.disc_input * 1e15:g}"
 
 
 @pytest.mark.parametrize("text, words", [
@@ -163,7 +163,7 @@ def test_the_nearest_size_to_a_share_out_of_reach_in_both_orders():
 
 
 def test_out_of_reach_names_known_shares(tmp_path):
-    assert afe.read_spec(SPEC).out_of_reach == ("csa_jitter",)
+    assert afe.read_spec(SPEC).out_of_reach == ("csa_jitter", "disc_offset")
     with pytest.raises(afe.SizeError, match="shares.out_of_reach"):
         afe.read_spec(write_spec(tmp_path, out_of_reach='["jitter"]'))
 
@@ -182,7 +182,7 @@ def size_cli(tmp_path, spec, tables, monkeypatch):
 
 
 def test_sizing_writes_the_design_and_its_netlists(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     text = (out / "design" / "afe.json").read_text()
@@ -197,11 +197,11 @@ def test_sizing_writes_the_design_and_its_netlists(tmp_path, sizing_tables, monk
     assert (out / "cells" / "afe.spice").is_file()
     printed = capsys.readouterr().out
     assert re.search(r"(?m)^share csa_jitter\s+<= 100 ps\s+\S+\s+1\.\d+$", printed)
-    assert re.search(r"(?m)^row jitter .*needs the jitter bench", printed)
+    assert re.search(r"(?m)^row jitter\s+<= 100 ps\s+\S+\s+\d\.\d+$", printed)
 
 
 def test_a_share_out_of_reach_gives_the_nearest_size(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', csa_jitter_ps=40)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', csa_jitter_ps=40, out_of_reach='["csa_jitter"]', offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     assert re.search(r"(?m)^share csa_jitter\s+<= 40 ps\s+\S+\s+0\.\d+   out of reach", capsys.readouterr().out)
@@ -224,7 +224,7 @@ def test_shares_that_no_size_meets_write_nothing(tmp_path, sizing_tables, monkey
 
 def test_a_netlist_that_cannot_be_made_writes_nothing(tmp_path, sizing_tables, monkeypatch, capsys):
     monkeypatch.setenv("XSCHEM", str(tmp_path / "no-xschem"))
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     error = capsys.readouterr().err.strip()
     assert status == 2 and len(error.splitlines()) == 1 and "make netlist failed" in error

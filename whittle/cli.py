@@ -16,9 +16,9 @@ import time
 import pandas as pd
 
 from whittle import kit, pelgrom, plots, spice, table
-from whittle.size import afe
+from whittle.size import afe, disc
 
-DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError)
 BLOCKS = ("afe",)
 
@@ -180,9 +180,11 @@ def run_size(arguments):
     if not pathlib.Path("Makefile").is_file():
         raise UsageError("run whittle size from the project's root: the netlists come from its Makefile")
     spec = afe.read_spec(arguments.spec)
-    candidate, predictions, held = afe.size(spec, arguments.tables)
+    spec, (candidate, predictions, held), (chosen, found, kept) = disc.channel(spec, arguments.tables)
     values = afe.parameters(candidate)
-    content = afe.design(spec, candidate, predictions, held, values)
+    disc_values = disc.parameters(chosen)
+    content = afe.design(spec, candidate, predictions, held, values,
+                         (disc_values, disc.currents(spec, chosen), found, kept))
 
     out = arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -192,22 +194,24 @@ def run_size(arguments):
         (stage / "xschem").mkdir()
         (stage / "design" / "afe.json").write_text(json.dumps(content, indent=1, sort_keys=True) + "\n")
         (stage / "xschem" / "csa.tcl").write_text(afe.tcl(values, arguments.spec.as_posix()))
+        (stage / "xschem" / "disc.tcl").write_text(disc.tcl(disc_values, arguments.spec.as_posix()))
+        sizes = [stage / "xschem" / "csa.tcl", stage / "xschem" / "disc.tcl"]
         try:
             done = subprocess.run(["make", "--no-print-directory", "-s", "netlist", f"GEN={stage}",
-                                   f"PARAMS={stage / 'xschem' / 'csa.tcl'}"], capture_output=True, text=True)
+                                   f"PARAMS={' '.join(str(path) for path in sizes)}"], capture_output=True, text=True)
         except OSError:
             raise afe.SizeError("make is not on PATH; the netlists come from the Makefile's xschem call") from None
         if done.returncode != 0:
             last = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
             raise afe.SizeError(f"make netlist failed on the sized parameters: {last[-1][:160]}")
-        written = [stage / "design" / "afe.json", stage / "xschem" / "csa.tcl", *sorted((stage / "cells").glob("*.spice"))]
+        written = [stage / "design" / "afe.json", *sizes, *sorted((stage / "cells").glob("*.spice"))]
         for path in written:
             target = out / path.relative_to(stage)
             target.parent.mkdir(parents=True, exist_ok=True)
             os.replace(path, target)
     finally:
         shutil.rmtree(stage, ignore_errors=True)
-    for line in afe.report(spec, predictions, held, afe.read_limits(spec.limits)):
+    for line in afe.report(spec, afe.combined(predictions, found), held + kept, afe.read_limits(spec.limits)):
         print(line)
     print(f"whittle size afe: {', '.join(str(out / path.relative_to(stage)) for path in written)}")
     return 0

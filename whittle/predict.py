@@ -112,3 +112,41 @@ def time_over_threshold(charge, threshold, discharge, tau):
 
 def power(vdd, currents):
     return vdd * sum(currents)
+
+
+def pair_offset(avt_pair, area_pair, avt_load, area_load, gm_pair, gm_load, abeta_pair, abeta_load, id_over_gm):
+    """Input-referred offset sigma of a differential pair with a mirror load (V). The load's threshold
+    mismatch is referred to the input by gm_load/gm_pair, and both current-factor mismatches by the pair's
+    ID/gm. The constants are a pair's difference, as the fit gives them."""
+    threshold = avt_pair**2 / area_pair + (gm_load / gm_pair * avt_load)**2 / area_load
+    factor = id_over_gm**2 * (abeta_pair**2 / area_pair + abeta_load**2 / area_load)
+    return math.sqrt(threshold + factor)
+
+
+def pair_input(cgg, cgd, gm_pair, gm_load):
+    """Capacitance into one gate of a balanced pair whose bulk is the tail: the tail follows half the input,
+    so the gate's capacitance to source and bulk counts half, and its drain moves against it by half the
+    pair's gain onto the diode."""
+    return (cgg - cgd) / 2 + cgd * (1 + gm_pair / (2 * gm_load))
+
+
+def steering(gm_pair, current, c_node, v_switch, slope):
+    """(delay, noise window) of a pair driven by an input ramp (V/s) as it charges its output node to the
+    next stage's switching voltage. While the ramp stays inside the pair's linear range (2 ID/gm, ID half the
+    tail) the node integrates gm times the ramp; past it the whole tail current slews the node. The window is
+    the time the node integrates the pair's noise."""
+    linear = 2 * (current / 2) / gm_pair / slope
+    charge = c_node * v_switch
+    small = math.sqrt(2 * charge / (gm_pair * slope))
+    if small <= linear:
+        return small, small
+    gathered = gm_pair * slope * linear**2 / 2
+    return linear + (charge - gathered) / current, linear
+
+
+def comparator_noise(white_psd, flicker_psd_1hz, window, low):
+    """Input-referred rms noise (V) of a comparator that integrates over window (s): a white PSD (V^2/Hz)
+    over a band 1/(2 window), and a 1/f PSD (its value at 1 Hz) from low (Hz) up to that band."""
+    high = 1 / (2 * window)
+    flicker = flicker_psd_1hz * math.log(high / low) if high > low else 0.0
+    return math.sqrt(white_psd * high + flicker)

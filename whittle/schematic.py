@@ -13,6 +13,7 @@ import shutil
 
 LABELS = {"label", "ipin", "opin", "iopin"}
 PORTS = {"ipin", "opin", "iopin"}
+MARKS = {"noconn"}  # a pin left open on purpose: no card in the netlist
 _FIELDS = {"v": 0, "G": 0, "K": 0, "V": 0, "S": 0, "E": 0, "C": 5, "N": 4, "T": 7, "L": 5, "B": 5,
            "A": 6, "P": 0}
 
@@ -38,7 +39,7 @@ class Drawing:
 
     @property
     def devices(self):
-        return [item for item in self.instances if item.kind not in LABELS and item.pins]
+        return [item for item in self.instances if item.kind not in LABELS | MARKS and item.pins]
 
     @property
     def ports(self):
@@ -239,7 +240,7 @@ def nets(drawing):
     wired = {pieces.find(("wire", index)) for index in range(len(drawing.wires))}
     split, named = {}, {}
     for piece, held in members.items():
-        devices = [(key, point) for key, point, item in held if item.kind not in LABELS]
+        devices = [(key, point) for key, point, item in held if item.kind not in LABELS | MARKS]
         if not devices:
             continue
         (name, pin), point = devices[0]

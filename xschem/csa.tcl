@@ -18,6 +18,6 @@ array set csa {
   mnkt_w 0.42  mnkt_l 4
   mnk_w 4  mnk_l 2  mnk_nf 4
   mpk_w 4  mpk_l 4  mpk_nf 4
-  cf_w 2.31  cf_l 2.31
-  cc_w 14.52  cc_l 14.52
+  cf_w 2.265  cf_l 2.265
+  cc_w 14.56  cc_l 14.56
 }

@@ -1,4 +1,4 @@
-"""make layout: draw build/gds/{csa,afe}.gds from the committed parameters (never re-sizes).
+"""make layout: draw build/gds/{csa,disc,afe}.gds from the committed parameters (never re-sizes).
 
 A missing or garbled parameter file stops it with one line naming the file and field, exit status 2,
 and no GDS is left behind: each file is written under a temporary name and renamed.
@@ -14,20 +14,21 @@ import klayout.db as kdb
 
 from whittle import params
 
-from . import afe, csa
+from . import afe, csa, disc
 from . import primitives as prim
 
 
-def build(params_path=csa.PARAMS):
-    """{cell name: kdb.Layout holding that cell and what it instantiates}."""
+def build(params_path=csa.PARAMS, disc_params=disc.PARAMS):
+    """The layout and {cell name: the cell, which holds what it instantiates}."""
     layout = kdb.Layout()
     layout.dbu = 0.001
-    csa_cell, tracks = csa.draw(layout, params_path)
-    afe_cell = afe.draw(layout, csa_cell, tracks)
+    csa_cell, csa_tracks = csa.draw(layout, params_path)
+    disc_cell, disc_tracks, _ = disc.draw(layout, disc_params)
+    afe_cell = afe.draw(layout, csa_cell, csa_tracks, disc_cell, disc_tracks)
     bad = prim.off_grid(afe_cell)
     if bad:
         raise ValueError(f"shapes off the 5 nm grid: {bad[:3]}")
-    return layout, {"csa": csa_cell, "afe": afe_cell}
+    return layout, {"csa": csa_cell, "disc": disc_cell, "afe": afe_cell}
 
 
 def write(layout, cell, path):
@@ -49,9 +50,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m whittle.layout", description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--params", default=csa.PARAMS, help="the csa's parameter file")
+    parser.add_argument("--disc-params", default=disc.PARAMS, help="the disc's parameter file")
     args = parser.parse_args(argv)
     try:
-        layout, cells = build(args.params)
+        layout, cells = build(args.params, args.disc_params)
     except (params.ParamError, ValueError) as error:
         print(f"make layout: {error}", file=sys.stderr)
         return 2

@@ -16,6 +16,8 @@ import dataclasses
 
 import klayout.db as kdb
 
+from whittle import params
+
 from . import primitives as prim
 
 PAD_W, PAD_H = 0.26, 0.32  # via1 pad: 0.055 enclosure across, 0.085 along (via.4a, via.5a, m2.4, m2.5)
@@ -42,6 +44,8 @@ class Device:
     nf: int
     nets: dict  # d, g, s, b
     well: str = ""  # for pfets: the net of the nwell (its bulk); devices that share it share an nwell
+    dummies: int = 0  # dummy gates at each end, tied by mos() to the end's outer column
+    mirror: bool = False  # stubs try places from the right first, as the mirror image of a left twin
     drawn: prim.Mos = None
 
 
@@ -53,6 +57,20 @@ class Cap:
     top: str
     bot: str
     drawn: prim.Mim = None
+
+
+def read_devices(table, values, path):
+    """Devices of a cell's table (name, kind, size key, fingers key or None, d, g, s, b) sized from its
+    parameters; a missing field or a fraction of a finger raises params.ParamError."""
+    found = []
+    for name, kind, key, nf_key, d, g, s, b in table:
+        w, l = params.need(values, path, f"{key}_w", f"{key}_l")
+        nf = int(params.need(values, path, nf_key)[0]) if nf_key else 1
+        if nf_key and nf != values[nf_key]:
+            raise params.ParamError(f"{path}: field {nf_key} = {values[nf_key]} is not a whole number")
+        well = b if kind.startswith("p") else ""
+        found.append(Device(name, kind, w, l, nf, {"d": d, "g": g, "s": s, "b": b}, well))
+    return found
 
 
 class RouteError(ValueError):
@@ -90,15 +108,16 @@ def _candidates(dev, pin):
     last, points past the right end of the gate bar, reached by widening the bar in met1."""
     mos, box = dev.drawn, dev.drawn.pins[pin]
     pitch = mos.l + 0.28
+    step = -0.05 if dev.mirror else 0.05
     if pin in ("s", "d"):
         first = box.left + 0.115
         count = round((box.width() - 0.23) / (2 * pitch)) + 1
         xs = [snap(first + k * 2 * pitch) for k in range(count)]
         y = snap(box.bottom + PAD_H / 2) if pin == "s" else snap(box.top - PAD_H / 2)
-        return [(x, y, None) for x in xs]
+        return [(x, y, None) for x in (xs[::-1] if dev.mirror else xs)]
     y = snap(box.bottom + PAD_H / 2)
-    inside = [snap(box.center().x + k * 0.05) for k in range(0, 200)]
-    inside += [snap(box.center().x - k * 0.05) for k in range(1, 200)]
+    inside = [snap(box.center().x + k * step) for k in range(0, 200)]
+    inside += [snap(box.center().x - k * step) for k in range(1, 200)]
     inside = [x for x in inside if box.left + PAD_W / 2 - 0.015 <= x <= box.right - PAD_W / 2 + 0.015]
     outside = [snap(box.right + 0.1 + k * 0.05) for k in range(0, 10)]
     return [(x, y, None) for x in inside] + [(x, y, "extend") for x in outside]
@@ -123,7 +142,8 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
     # n row: diffusions' bottoms on y = 0
     x = 0.0
     for dev in n_row:
-        dev.drawn = prim.mos(cell, dev.kind, snap(dev.w / dev.nf), dev.l, nf=dev.nf, x=snap(x), y=0.0)
+        dev.drawn = prim.mos(cell, dev.kind, snap(dev.w / dev.nf), dev.l, nf=dev.nf, dummies=dev.dummies, x=snap(x),
+                             y=0.0)
         shift = snap(dev.drawn.diff.left - dev.drawn.bbox.left)
         x = dev.drawn.bbox.right + DEVICE_GAP + shift
     n_top = max(d.drawn.pins["g"].bottom + PAD_H for d in n_row)
@@ -141,14 +161,16 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
     probe = kdb.Layout()
     probe.dbu = 0.001
     scratch = probe.create_cell("probe")
-    below = max(prim.mos(scratch, d.kind, snap(d.w / d.nf), d.l, nf=d.nf, well=False).bbox.bottom * -1 for d in p_devices)
+    below = max(prim.mos(scratch, d.kind, snap(d.w / d.nf), d.l, nf=d.nf, dummies=d.dummies,
+                         well=False).bbox.bottom * -1 for d in p_devices)
     p_y = snap(top_track + TRACK_H / 2 + ROW_TO_TRACKS + below + 0.2)
     x = snap(p_offset)
     for group in p_groups:
         if len({dev.well for dev in group}) != 1:
             raise RouteError(f"the pfets {', '.join(d.name for d in group)} share an nwell but name different bulks")
         for dev in group:
-            dev.drawn = prim.mos(cell, dev.kind, snap(dev.w / dev.nf), dev.l, nf=dev.nf, x=snap(x), y=p_y, well=False)
+            dev.drawn = prim.mos(cell, dev.kind, snap(dev.w / dev.nf), dev.l, nf=dev.nf, dummies=dev.dummies, x=snap(x),
+                                 y=p_y, well=False)
             shift = snap(dev.drawn.diff.left - dev.drawn.bbox.left)
             x = dev.drawn.bbox.right + DEVICE_GAP + shift
         x = x - DEVICE_GAP + WELL_GAP

@@ -10,7 +10,7 @@ from __future__ import annotations
 from whittle import params
 
 from . import channel
-from .channel import Cap, Device
+from .channel import Cap
 
 PARAMS = "xschem/csa.tcl"
 PORTS = ["vdd", "vss", "in", "out", "iref", "vbl"]
@@ -47,14 +47,7 @@ ORDER = ["vss", "kt", "n1", "vcn", "out", "kx", "vcp", "vbl", "in", "inp", "vgr"
 def devices(path=PARAMS):
     """The csa's Devices and Caps with their sizes from the parameter file."""
     values = params.read(path, "csa")
-    found = []
-    for name, kind, key, nf_key, d, g, s, b in DEVICES:
-        w, l = params.need(values, path, f"{key}_w", f"{key}_l")
-        nf = int(params.need(values, path, nf_key)[0]) if nf_key else 1
-        if nf_key and nf != values[nf_key]:
-            raise params.ParamError(f"{path}: field {nf_key} = {values[nf_key]} is not a whole number")
-        well = b if kind.startswith("p") else ""
-        found.append(Device(name, kind, w, l, nf, {"d": d, "g": g, "s": s, "b": b}, well))
+    found = channel.read_devices(DEVICES, values, path)
     caps = []
     for name, key, top, bot in CAPS:
         w, l = params.need(values, path, f"{key}_w", f"{key}_l")

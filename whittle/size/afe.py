@@ -64,7 +64,8 @@ NETWORK = ((1, 1.0), (2, 1.0), (2, 2.0), (4, 2.0), (4, 4.0), (8, 4.0))  # (finge
 DISCHARGE_FINGERS = range(1, 41)
 
 # devices as the tables know them
-NMOS, PMOS, LVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
+NMOS, PMOS, LVT, PLVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
+DEVICES = (NMOS, PMOS, LVT, PLVT)
 
 
 class SizeError(Exception):
@@ -89,6 +90,10 @@ class Spec:
     core_sigma_share: float
     disc_input: float
     wiring: dict
+    idisc: float = 0.0
+    offset_share: float = 0.0
+    disc_jitter_share: float = 0.0
+    disc_power_share: float = 0.0
     out_of_reach: tuple = ()
 
 
@@ -118,11 +123,16 @@ def read_spec(path):
                 number("shares", "margin"), number("shares", "csa_power_uw") * 1e-6,
                 number("shares", "csa_jitter_ps") * 1e-12, number("shares", "baseline_e"),
                 number("shares", "core_current_sigma"), number("load", "disc_input_ff") * 1e-15, wiring)
+    spec = dataclasses.replace(spec, idisc=number("operating", "idisc_ua") * 1e-6,
+                               offset_share=number("shares", "offset_e"),
+                               disc_jitter_share=number("shares", "disc_jitter_ps") * 1e-12,
+                               disc_power_share=number("shares", "disc_power_uw") * 1e-6)
     if spec.threshold >= spec.charge:
         raise SizeError(f"{path}: field sensor.threshold_fc must lie under sensor.charge_fc")
     reach = data["shares"].get("out_of_reach", [])
-    if not isinstance(reach, list) or not all(name in SHARE_NAMES for name in reach):
-        raise SizeError(f"{path}: field shares.out_of_reach = {reach!r} must list share names of {', '.join(SHARE_NAMES)}")
+    known = SHARE_NAMES + DISC_SHARE_NAMES
+    if not isinstance(reach, list) or not all(name in known for name in reach):
+        raise SizeError(f"{path}: field shares.out_of_reach = {reach!r} must list share names of {', '.join(known)}")
     return dataclasses.replace(spec, out_of_reach=tuple(reach))
 
 
@@ -163,7 +173,7 @@ def read_fits(folder):
         raise SizeError(f"{path}: no Pelgrom fit; run `whittle table` first") from None
     except (ValueError, AttributeError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise SizeError(f"{path}: garbled ({str(error).splitlines()[0][:80]})") from None
-    for device in (NMOS, PMOS, LVT):
+    for device in DEVICES:
         if device not in fits:
             raise SizeError(f"{path}: no fit for {device}; run `whittle table` with it")
         if not all(math.isfinite(value) and value > 0 for value in fits[device]):
@@ -180,7 +190,7 @@ class Bias:
     @functools.lru_cache(maxsize=None)
     def _curves(self, length, vds, vsb):
         try:
-            columns = self.data.curves(("ID", "GM", "GDS", "CGG", "CDD", "STH", "SFL"), L=length, VDS=vds, VSB=vsb)
+            columns = self.data.curves(("ID", "GM", "GDS", "CGG", "CGD", "CDD", "STH", "SFL"), L=length, VDS=vds, VSB=vsb)
         except table.TableError as error:
             raise SizeError(str(error)) from None
         gates = self.data.axes["VGS"]
@@ -194,7 +204,7 @@ class Bias:
 
     @functools.lru_cache(maxsize=None)
     def point(self, length, vds, vsb, current):
-        """{VGS, ID, GM, GDS, CGG, CDD, STH, SFL} of one finger carrying current."""
+        """{VGS, ID, GM, GDS, CGG, CGD, CDD, STH, SFL} of one finger carrying current."""
         gates, columns = self._curves(length, vds, vsb)
         log_id = np.log(columns["ID"])
         if not log_id[0] <= math.log(current) <= log_id[-1]:
@@ -219,7 +229,7 @@ def load_tables(folder, corners):
     found = {}
     for corner in corners:
         found[corner] = {}
-        for device in (NMOS, PMOS, LVT):
+        for device in DEVICES:
             try:
                 found[corner][device] = Bias(table.load(folder, device, corner))
             except table.TableError as error:
@@ -373,6 +383,8 @@ class Share:
 
 
 SHARE_NAMES = ("sensitivity", "enc", "csa_jitter", "baseline", "core_current", "csa_power", "tot_10fc")
+DISC_SHARE_NAMES = ("disc_offset", "disc_jitter", "disc_input", "disc_power", "disc_delay", "disc_gain",
+                    "disc_headroom")
 
 
 def shares(spec, rows):
@@ -433,19 +445,7 @@ def size(spec, folder, corner_names=None):
     to them while keeping the rest. SizeError names the share that no candidate keeps and the best margin
     reached."""
     rows = read_limits(spec.limits)
-    try:
-        corners = kit.corners(spec.limits)
-    except kit.KitError as error:
-        raise SizeError(str(error)) from None
-    if corner_names:
-        unknown = [name for name in corner_names if name not in corners]
-        if unknown:
-            raise SizeError(f"unknown corner {unknown[0]!r}; {spec.limits} has {', '.join(corners)}")
-        corners = {name: corners[name] for name in corner_names}
-    for name, corner in corners.items():
-        if corner.vdd is None or abs(corner.vdd - spec.vdd) > 1e-9:
-            raise SizeError(f"{spec.path}: operating.vdd = {spec.vdd:g} V but corner {name} of {spec.limits} "
-                            f"has {corner.vdd} V")
+    corners = corners_of(spec, corner_names)
     biases = load_tables(folder, corners)
     fits = read_fits(folder)
     held = shares(spec, rows)
@@ -493,6 +493,24 @@ def size(spec, folder, corner_names=None):
     reached = share.bound / margin if share.sense == "max" else share.bound * margin
     raise SizeError(f"no size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at {corner} "
                     f"against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
+
+
+def corners_of(spec, names=None):
+    """{name: kit.Corner} of the limits file, or of the names given; each corner's supply must be the spec's."""
+    try:
+        corners = kit.corners(spec.limits)
+    except kit.KitError as error:
+        raise SizeError(str(error)) from None
+    if names:
+        unknown = [name for name in names if name not in corners]
+        if unknown:
+            raise SizeError(f"unknown corner {unknown[0]!r}; {spec.limits} has {', '.join(corners)}")
+        corners = {name: corners[name] for name in names}
+    for name, corner in corners.items():
+        if corner.vdd is None or abs(corner.vdd - spec.vdd) > 1e-9:
+            raise SizeError(f"{spec.path}: operating.vdd = {spec.vdd:g} V but corner {name} of {spec.limits} "
+                            f"has {corner.vdd} V")
+    return corners
 
 
 def _settle(spec, entry, corners, biases, fits, held):
@@ -603,13 +621,19 @@ def parameters(candidate):
         "mnx": (BIAS_W * candidate.discharge_fingers, DISCHARGE_L, candidate.discharge_fingers),
     }
     values.update(FIXED)
+    found = snapped(values)
+    for key, capacitance in (("cf", candidate.cf), ("cc", candidate.cc)):
+        found[f"{key}_w"] = found[f"{key}_l"] = _side(capacitance)
+    return found
+
+
+def snapped(values):
+    """{key_w, key_l[, key_nf]: value} of {key: (W, L[, fingers])}, W and L on the layout's grid."""
     found = {}
     for key, entry in values.items():
         found[f"{key}_w"], found[f"{key}_l"] = snap(entry[0]), snap(entry[1])
         if len(entry) == 3:
             found[f"{key}_nf"] = int(entry[2])
-    for key, capacitance in (("cf", candidate.cf), ("cc", candidate.cc)):
-        found[f"{key}_w"] = found[f"{key}_l"] = _side(capacitance)
     return found
 
 
@@ -618,12 +642,12 @@ ORDER = ["mn1", "mn2", "mp1", "mp2", "mpref", "mpr", "mpd", "mnd", "mpa", "mncn"
          "mnk", "mpk", "cf", "cc"]
 
 
-def tcl(values, spec_path):
-    """xschem/csa.tcl: the array that xschem's netlist and the layout both read."""
+def tcl(values, spec_path, array="csa", order=ORDER, notes=()):
+    """xschem/{array}.tcl: the array that xschem's netlist and the layout both read, one device a line."""
     lines = [f"# generated by {GENERATOR} from {spec_path}; do not edit",
-             "# W is a device's total width in um; *_nf its fingers (W / nf per finger).",
-             "array set csa {"]
-    for key in ORDER:
+             "# W is a device's total width in um; *_nf its fingers (W / nf per finger).", *notes,
+             f"array set {array} {{"]
+    for key in order:
         fields = [f"{key}_{part}" for part in ("w", "l", "nf") if f"{key}_{part}" in values]
         lines.append("  " + "  ".join(f"{field} {_number(values[field])}" for field in fields))
     return "\n".join(lines) + "\n}\n"
@@ -638,8 +662,42 @@ def figures(value):
     return float(f"{value:.4g}")
 
 
-def design(spec, candidate, predictions, held, values):
-    """design/afe.json's content."""
+def design(spec, candidate, predictions, held, values, disc):
+    """design/afe.json's content; disc is the disc's (sizes, currents, predictions, shares)."""
+    disc_values, disc_flow, disc_predictions, disc_held = disc
+    flow = currents(spec, candidate)
+    channel = combined(predictions, disc_predictions)
+    return {
+        "generator": GENERATOR,
+        "spec": spec.path,
+        "block": "afe",
+        "disc_input_ff": figures(spec.disc_input * 1e15),
+        "cells": {"csa": {"sizes": values, "reference_loop_gain": figures(flow["loop"]),
+                          "currents_ua": {name: figures(value * 1e6) for name, value in flow.items() if name != "loop"}},
+                  "disc": {"sizes": disc_values,
+                           "currents_ua": {name: figures(value * 1e6) for name, value in disc_flow.items()}}},
+        "operating_points": _points(predictions),
+        "disc_operating_points": _points(disc_predictions),
+        "predictions": {corner: {name: figures(value) for name, value in found.items() if name != "points"}
+                        for corner, found in channel.items()},
+        "shares": {share.name: {"figure": share.figure, share.sense: figures(share.bound), "unit": share.unit,
+                                "corners": list(share.corners) or list(predictions), "out_of_reach": share.reach}
+                   for share in held + disc_held},
+    }
+
+
+def combined(predictions, disc_predictions):
+    """{corner: figures} of csa and disc together, with the channel's power and jitter."""
+    found = {}
+    for corner, csa in predictions.items():
+        disc = disc_predictions[corner]
+        found[corner] = {**csa, **disc, "power_uw": csa["csa_power_uw"] + disc["disc_power_uw"],
+                         "jitter_ps": math.hypot(csa["csa_jitter_ps"], disc["disc_jitter_ps"])}
+        found[corner].pop("points")
+    return found
+
+
+def _points(predictions):
     points = {}
     for corner, found in predictions.items():
         points[corner] = {}
@@ -648,32 +706,17 @@ def design(spec, candidate, predictions, held, values):
                                       "gm_us": figures(point["GM"] * fingers * 1e6),
                                       "gm_id": figures(point["GM"] / point["ID"]),
                                       "vgs_v": figures(point["VGS"]), "cgg_ff": figures(point["CGG"] * fingers * 1e15)}
-    flow = currents(spec, candidate)
-    return {
-        "generator": GENERATOR,
-        "spec": spec.path,
-        "block": "afe",
-        "cells": {"csa": {"sizes": values, "reference_loop_gain": figures(flow["loop"]),
-                          "currents_ua": {name: figures(value * 1e6) for name, value in flow.items() if name != "loop"}}},
-        "operating_points": points,
-        "predictions": {corner: {name: figures(value) for name, value in found.items() if name != "points"}
-                        for corner, found in predictions.items()},
-        "shares": {share.name: {"figure": share.figure, share.sense: figures(share.bound), "unit": share.unit,
-                                "corners": list(share.corners) or list(predictions), "out_of_reach": share.reach}
-                   for share in held},
-    }
+    return points
 
 
-# rows of the specification that the CSA alone cannot show yet
+# rows of the specification that csa and disc cannot show yet
 WAITING = {
-    "jitter": "needs the jitter bench and the disc's own noise; the CSA's share is csa_jitter",
-    "threshold_dispersion": "needs disc and trimdac; the CSA's share is baseline",
-    "power": "needs disc and trimdac; the CSA's share is csa_power",
+    "threshold_dispersion": "needs trimdac; the shares are baseline and disc_offset",
     "dac_dnl": "needs trimdac",
     "dac_monotonic": "needs trimdac",
 }
 ROW_FIGURES = {"sensitivity": ("sensitivity_mv_fc", "mV/fC"), "enc": ("enc_e", "e-"),
-               "tot_10fc": ("tot_10fc_ns", "ns")}
+               "tot_10fc": ("tot_10fc_ns", "ns"), "power": ("power_uw", "uW"), "jitter": ("jitter_ps", "ps")}
 
 
 def report(spec, predictions, held, rows):
@@ -687,7 +730,7 @@ def report(spec, predictions, held, rows):
             lines.append(_line(f"row {name}", share, predictions))
         else:
             lines.append(f"{'row ' + name:28}{('>= ' if sense == 'min' else '<= ') + f'{bound:g}':>12}  "
-                         f"{WAITING.get(name, 'not predicted by the CSA sizing')}")
+                         f"{WAITING.get(name, 'not predicted by the sizing')}")
     for share in held:
         line = _line(f"share {share.name}", share, predictions)
         lines.append(line + ("   out of reach (spec), the nearest size" if share.reach else ""))

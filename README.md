@@ -2,7 +2,7 @@
 
 whittle sizes the pixel front-ends of the platform's SKY130 work: a charge-sensitive amplifier (csa), a
 discriminator (disc) and a 4-bit threshold-trim DAC (trimdac), joined in the channel afe. It builds gm/ID
-tables and Pelgrom fits of the kit's transistors from batch ngspice (`whittle table`), sizes the csa
+tables and Pelgrom fits of the kit's transistors from batch ngspice (`whittle table`), sizes the csa and disc
 against the channel's budget shares from them (`whittle size afe`), writes the xschem parameters and
 netlists, draws the layout with klayout.db from its own primitives, and hands the result to the
 machine's sign-off command. The plan is the project's architecture (specification in
@@ -12,8 +12,8 @@ machine's sign-off command. The plan is the project's architecture (specificatio
 
     make          # the main job: netlists and pictures (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
     make test     # the tests (pytest)
-    make tables   # gm/ID tables of three devices at five corners and their Pelgrom fits (build/tables)
-    make size     # the csa sized from the tables: build/gen/design/afe.json, xschem/csa.tcl and the netlists
+    make tables   # gm/ID tables of four devices at five corners and their Pelgrom fits (build/tables)
+    make size     # csa and disc sized from the tables: build/gen/design/afe.json, xschem/{csa,disc}.tcl and the netlists
 
 Tools the project needs on PATH: ngspice, xschem, magic, netgen, klayout, and the sign-off command
 `signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, matplotlib,
@@ -29,26 +29,26 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 
 | path | what |
 |---|---|
-| xschem/ | schematics drawn with wires (csa.sch, afe.sch), the csa symbol, parameters (csa.tcl), xschemrc |
+| xschem/ | schematics drawn with wires (csa.sch, disc.sch, afe.sch), the csa and disc symbols, parameters (csa.tcl, disc.tcl), xschemrc |
 | specs/ | the pixel's specification for the sizing (pixel_afe.toml: sensor, operating point, budget shares, wiring) |
 | design/ | afe.json, the sizing's result with its operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the csa's sizing (whittle/size), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
-| benches/ | ngspice decks that signoff runs (pulse, noise) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
+| benches/ | ngspice decks that signoff runs (pulse, noise, offset) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
-| doc/ | the csa's design notes and sizing (csa.md) with the schematics' pictures (*_schematic.svg, committed, generated), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
+| doc/ | the design notes and sizing of the csa (csa.md) and the disc with the channel's ports (disc.md), with the schematics' pictures (*_schematic.svg, committed, generated), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
 
 ## Other commands
 
-    make netlist     # build/gen/cells/{csa,afe}.spice from xschem
-    make schematics  # build/gen/doc/{csa,afe}_schematic.svg, xschem's pictures of the schematics
-    make design      # size, then copy build/gen/ to the committed design/, xschem/csa.tcl, cells/ and doc/ (a developer's step, never CI's)
-    make layout      # build/gds/{csa,afe}.gds from the committed parameters
+    make netlist     # build/gen/cells/{csa,disc,afe}.spice from xschem
+    make schematics  # build/gen/doc/{csa,disc,afe}_schematic.svg, xschem's pictures of the schematics
+    make design      # size, then copy build/gen/ to the committed design/, xschem/*.tcl, cells/ and doc/ (a developer's step, never CI's)
+    make layout      # build/gds/{csa,disc,afe}.gds from the committed parameters
     make signoff     # the sign-off alone
     python3 -m whittle table --help          # the table command's options (doc/table.md)
-    python3 -m whittle size afe --spec specs/pixel_afe.toml   # the sizing and its table of rows and shares (doc/csa.md)
+    python3 -m whittle size afe --spec specs/pixel_afe.toml   # the sizing and its table of rows and shares (doc/csa.md, doc/disc.md)
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
 
 `benchmarks/table_speed.py` builds nfet_01v8 at tt on the default grid both ways in one run and checks
@@ -58,7 +58,7 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 ## CI
 
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
-sizes the csa (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
+sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
 and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1752 s from the tests to the verdict

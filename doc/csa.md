@@ -46,7 +46,8 @@ Choices that the simulations drove:
 ## Symbol and the channel's top cell
 
 The symbol (xschem/csa.sym) groups its pins by function. The channel's top cell, xschem/afe.sch,
-holds one csa with every pin wired to a port of afe, where out becomes csa_out.
+holds the csa and the disc. Every csa pin is wired to a port of afe, where out becomes csa_out and
+also drives the disc's input (doc/disc.md has the disc and the table of afe's ports).
 
 | pin | side | direction | use |
 |---|---|---|---|
@@ -148,7 +149,8 @@ core-current share's area on MP1 (through CC and Ctot) all slow the slope.
 | 2 | COUT removed, the load left to the discriminator and the wiring | 65.3 |
 | 3 | the CSA's power share raised to 35 uW (first grid) | 67.8 |
 | 4 | the PMOS input as a plain current source (no CC), all gm from MN1, on the second extraction's wiring | 87.5 |
-| the design | attempt 2 with the wiring of the last extraction (in 39.1 fF, inp 50.3 fF, out 21.9 fF) | 80.4 |
+| the csa alone | attempt 2 with the wiring of the csa's own extraction (in 39.1 fF, inp 50.3 fF, out 21.9 fF) | 80.4 |
+| the design | the same search with the wiring of the first layout of csa and disc (in 39.6, inp 50.9, out 39.9 fF) | 92.0 |
 
 Attempts 1 to 3 ran on the wiring of the review's study (13.5 fF on in, 17.1 on inp, 15.5 on
 csa_out), and attempt 4 on that of the second extraction (23.5, 36.9 and 19.8 fF); each used the
@@ -174,7 +176,7 @@ The committed sizing (design/afe.json), with its predictions at tt:
 | MNX, MNKT | 4.62, 0.42 | 4 | 11, 1 | discharge 45.5 nA, a unit over 11 |
 | MNK1, MNK2 (nfet lvt) | 4 | 2 | 4 | the network's pair |
 | MPK3, MPK4 | 4 | 4 | 4 | the network's mirror |
-| CF, CC (MIM) | 2.31, 14.52 square | | | 12.10 and 430.4 fF (the kit's model, in an ngspice AC run at tt) |
+| CF, CC (MIM) | 2.265, 14.56 square | | | 11.66 and 432.8 fF (whittle/predict.py's MIM at tt) |
 
 The supply current is 15.5 uA at 1.8 V (27.9 uW predicted), of which the core takes 11.5 uA.
 
@@ -184,8 +186,9 @@ The predictions are design/afe.json's. The schematic figures are `signoff sim si
 pulse --schematic --corner C` and `... noise ...` with `--samples 40` for the mismatch rows, on the
 committed netlists. The extracted figures are `signoff run signoff/afe.toml -v`, verdict SIGNOFF
 OPEN. MN1's gm on the schematic is ngspice's .op of cells/csa.spice through the project's runner
-(tests/test_size.py). All runs were made on the design files of the commit that brings this text,
-2026-12-20, whose sizing carries the wiring of the extraction of commit c3fb9d8.
+(tests/test_size.py). All runs in this section were made on the design files of commit c6c4491, the
+csa alone with 15 fF for the disc on csa_out, whose sizing carries the wiring of the extraction of
+commit c3fb9d8. The figures with the disc in place follow in the last section.
 
 | figure | share | predicted tt, ss, ff | schematic tt, ss, ff | extracted tt, ss, ff |
 |---|---|---|---|---|
@@ -248,24 +251,32 @@ the sizing used. The earlier passes had moved these numbers by up to a third eac
 
 ## Signed-off figures (extracted RC netlist of afe)
 
-From the `signoff run` above. DRC (KLayout deck and Magic), LVS (21 devices, 6 ports) and PEX (267.5
-fF of wiring) pass for csa and afe.
+From `signoff run signoff/afe.toml` on the design files of the commit that brings this text, with the
+disc in afe (doc/disc.md has the run's other figures), verdict SIGNOFF OPEN. DRC (KLayout deck and
+Magic), LVS (21 devices and 6 ports for csa) and PEX (267.6 fF of wiring in csa) pass. The sizing
+carries the wiring of the first layout of csa and disc (39.9 fF on csa_out), and the extraction holds
+39.9 fF on csa_out, 39.7 on in, 51.0 on inp and 1.53 between in and out.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pulse.sensitivity_mv_fc | >= 50 | 79.4 | 64.4 | 100.2 | 79.6 | 79.4 |
-| noise.enc_e | <= 200 | 151.0 | 184.8 | 118.9 | 150.8 | 151.1 |
+| pulse.sensitivity_mv_fc | >= 50 | 80.7 | 65.7 | 100.8 | 80.7 | 81.1 |
+| noise.enc_e | <= 200 | 147.3 | 180.1 | 116.8 | 147.2 | 146.9 |
 | csa_power (own row) | <= 28 uW | 26.2 | 26.7 | 25.3 | 25.9 | 26.4 |
-| csa_core_range (own stretch row, 40 samples) | 9 to 30 uW | 21.1 to 32.4 | | | | |
-| csa_baseline (own stretch row, 40 samples) | <= 280 e- sigma | 277.8 | 348.2 | 220.9 | | |
-| csa_core_mismatch (own stretch row) | <= 0.05 | 0.092 | | | | |
-| csa_jitter (own stretch row) | <= 60 ps | 82.2 | 87.8 | 76.0 | 81.4 | 83.3 |
-| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 133.5, 34.0 | | | | |
+| csa_core_range (own stretch row, 40 samples) | 9 to 30 uW | 23.3 to 33.5 | | | | |
+| csa_baseline (own stretch row, 40 samples) | <= 280 e- sigma | 229.8 | 286.0 | 184.5 | | |
+| csa_core_mismatch (own stretch row) | <= 0.05 | 0.084 | | | | |
+| csa_jitter (own stretch row) | <= 60 ps | 96.4 | 103.5 | 88.2 | 95.0 | 98.8 |
 
-Planted faults of this cell, from the same run: feedback_cap_doubled gives 32.4 to 45.4 mV/fC
+The sensitivity share (65 mV/fC) now holds at ss, and whittle:miss:sensitivity_share has left
+signoff/pending. The CSA's jitter rose from 87.8 to 103.5 ps at ss with the disc in place: its input
+and the wiring to it put 39.9 fF on csa_out where the csa alone had 21.9 fF and 15 fF were expected
+for the disc. The first layout of csa and disc ran the join 91 um along the csa's channel (55.3 fF on
+csa_out, 119 ps at ss); the csa is now mirrored in afe so that its out track ends next to the disc.
+
+Planted faults of this cell, from the same run: feedback_cap_doubled gives 33.6 to 47.1 mV/fC
 (sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
-fails DRC (1,550 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt check.
+fails DRC (2,470 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt check.
 
-The layout is far wider than the stretch goal. CC (14.5 um square) and the 26 fingers of MN1 and 23 of
+The layout is far wider than the stretch goal. CC (14.6 um square) and the 26 fingers of MN1 and 23 of
 MP1 lie in one row each, and the long bias devices too. Folding them is left to the channel's layout
 issue.

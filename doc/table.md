@@ -9,14 +9,15 @@ and current-factor mismatch. `whittle size` (issue 9 onward) reads both through 
 
 ## Running it
 
-`make tables` builds what CI builds: nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the five corners of
-the specification (signoff/afe.limits.toml), and their Pelgrom fits.
+`make tables` builds what CI builds: nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (the
+disc's input pair, doc/disc.md) at the five corners of the specification (signoff/afe.limits.toml),
+and their Pelgrom fits.
 
-    python3 -m whittle table --devices nfet_01v8,pfet_01v8,nfet_01v8_lvt --corners tt,ss,ff,sf,fs
+    python3 -m whittle table --devices nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt --corners tt,ss,ff,sf,fs
 
 | option | default | meaning |
 |---|---|---|
-| --devices | nfet_01v8,pfet_01v8,nfet_01v8_lvt | kit devices; pfet_01v8_lvt is known too (from L = 0.35 um) |
+| --devices | nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt | kit devices (pfet_01v8_lvt from L = 0.35 um) |
 | --corners | every corner of the limits file | corner names; each brings its process, temperature and passive corner |
 | --out | build/tables | where the tables, plots and run folders go |
 | --jobs | the cores this process may use | worker processes, each running one ngspice at a time on one thread |
@@ -141,6 +142,10 @@ From the `make tables` run of commit 045d26c, 200 pairs a geometry:
 | nfet_01v8 | 5.48 | 37 % | 0.141 | 35 % |
 | pfet_01v8 | 8.00 | 3.3 % | 0.150 | 31 % |
 | nfet_01v8_lvt | 7.60 | 5.9 % | 0.027 | 83 % |
+| pfet_01v8_lvt | 13.76 | 5.8 % | 1.58 | 7.5 % |
+
+The pfet_01v8_lvt row comes from `python3 -m whittle table --devices pfet_01v8_lvt` on the code of
+commit c6c4491 (the same seed and geometries); its own mismatch card was not compared with the fit.
 
 The kit's mismatch is in the threshold alone. Its cards give one device's delvto a sigma of
 A / sqrt(W L), with A = 3.356, 5.856 and 5.456 mV um for these three devices. A pair's difference
