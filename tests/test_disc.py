@@ -32,15 +32,6 @@ def test_a_garbled_disc_field_names_itself(tmp_path):
         afe.read_spec(write_spec(tmp_path, idisc_ua='"half"'))
 
 
-@pytest.mark.parametrize("share", disc.shares(afe.read_spec(SPEC)), ids=lambda share: share.name)
-def test_a_case_just_past_each_disc_share_fails(share):
-    inside = share.bound * (0.99 if share.sense == "max" else 1.01)
-    past = share.bound * (1.01 if share.sense == "max" else 0.99)
-    corner = share.corners[0] if share.corners else "ss"
-    assert afe.worst([share], {corner: {share.figure: inside}})[share.name][0] >= 1
-    assert afe.worst([share], {corner: {share.figure: past}})[share.name][0] < 1
-
-
 def test_the_reference_diode_sets_every_disc_branch():
     spec = afe.read_spec(SPEC)
     flow = disc.currents(spec, disc.Candidate(1.0, 12, (2, 4.0), 3, 2))

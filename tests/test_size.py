@@ -9,7 +9,7 @@ import re
 import pytest
 
 from whittle import cli, kit, params, spice
-from whittle.size import afe
+from whittle.size import afe, disc
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pixel_afe.toml"
@@ -124,8 +124,8 @@ def test_a_share_counts_only_its_own_corners():
     assert afe.worst(SHARES, {"tt": near, "ff": far})["baseline"][0] > 1
 
 
-@pytest.mark.parametrize("share", afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml")),
-                         ids=lambda share: share.name)
+@pytest.mark.parametrize("share", afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml"))
+                         + disc.shares(afe.read_spec(SPEC)), ids=lambda share: share.name)
 def test_a_case_just_past_each_share_fails(share):
     inside = share.bound * (0.99 if share.sense == "max" else 1.01)
     past = share.bound * (1.01 if share.sense == "max" else 0.99)

@@ -282,3 +282,17 @@ def build(cell, n_row, p_groups, caps, order, ports, p_offset=0.0):
         box = tracks[net]
         prim.label(cell, "met1", net, snap(box.left + 0.15), snap(box.center().y))
     return tracks
+
+
+def place(layout, name, n_row, p_groups, caps, order, ports):
+    """Cell name drawn by build() at the first offset of the p row, 0.05 um apart up to 3 um, where every
+    terminal finds a place; returns (cell, tracks)."""
+    failures = []
+    for step in range(60):
+        cell = layout.create_cell(name)
+        try:
+            return cell, build(cell, n_row, p_groups, caps, order, ports, p_offset=step * 0.05)
+        except RouteError as error:
+            failures.append(str(error))
+            layout.delete_cell(cell.cell_index())
+    raise RouteError(f"{name}: no p row offset up to 3 um routes; the first failure: {failures[0]}")

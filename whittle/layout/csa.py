@@ -61,14 +61,4 @@ def draw(layout, path=PARAMS):
     n_row = [d for d in found if d.kind.startswith("n")]
     lvt = [d for d in found if d.well == "iref"]
     vdd = [d for d in found if d.well == "vdd"]
-    failures = []
-    for step in range(60):  # the first offset of the p row, 0.05 um apart, where every terminal finds a place
-        cell = layout.create_cell("csa")
-        try:
-            tracks = channel.build(cell, n_row, [vdd, lvt], caps, ORDER, PORTS, p_offset=step * 0.05)
-        except channel.RouteError as error:
-            failures.append(str(error))
-            layout.delete_cell(cell.cell_index())
-            continue
-        return cell, tracks
-    raise channel.RouteError(f"csa: no p row offset up to 3 um routes; the first failure: {failures[0]}")
+    return channel.place(layout, "csa", n_row, [vdd, lvt], caps, ORDER, PORTS)

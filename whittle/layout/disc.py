@@ -65,14 +65,5 @@ def draw(layout, path=PARAMS):
     n_row = [d for d in found if d.kind.startswith("n")]
     vdd = [d for d in found if d.well == "vdd"]
     pair = [next(d for d in found if d.name == name) for name, _ in PAIR]
-    failures = []
-    for step in range(60):  # the first offset of the p row, 0.05 um apart, where every terminal finds a place
-        cell = layout.create_cell("disc")
-        try:
-            tracks = channel.build(cell, n_row, [pair, vdd], [], ORDER, PORTS, p_offset=step * 0.05)
-        except channel.RouteError as error:
-            failures.append(str(error))
-            layout.delete_cell(cell.cell_index())
-            continue
-        return cell, tracks, found
-    raise channel.RouteError(f"disc: no p row offset up to 3 um routes; the first failure: {failures[0]}")
+    cell, tracks = channel.place(layout, "disc", n_row, [pair, vdd], [], ORDER, PORTS)
+    return cell, tracks, found

@@ -150,7 +150,7 @@ def size(spec, folder, csa_predictions):
         if least < 1:
             continue
         power = predictions[typical]["disc_power_uw"]
-        load = max(found["disc_input_ff"] for found in predictions.values())
+        load = max(figures["disc_input_ff"] for figures in predictions.values())
         if afe.worst([capacity], predictions)["disc_input"][0] < 1:
             if heavy is None or (load, power, _key(entry)) < heavy[:3]:
                 heavy = (load, power, _key(entry), entry, predictions)
