@@ -61,8 +61,9 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
 and prints signoff/pending last.
 
-Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1752 s from the tests to the verdict
-in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit b923753,
-2026-12-20). Of that, `make test` (222 tests) took 84 s, `make tables` 141 s and the sign-off's spec
-check 1394 s, most of it in the 120 mismatch samples of the pulse bench (40 each at tt, ss and ff) on
-the extracted netlist. The planted faults took 113 s.
+Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1576 s from the tests to the verdict
+in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 151ddb8,
+2026-12-21, with a second CI run on the other six cores at the same time). Of that, `make test` (275
+tests) took 205 s, `make tables` 168 s, the sign-off's spec check 942 s, most of it in the 120
+mismatch samples of the offset bench (40 each at tt, ss and ff) on the extracted netlist, and the
+planted faults 182 s.
