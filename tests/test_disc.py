@@ -123,3 +123,7 @@ def test_predicted_offset_against_forty_samples(tmp_path, corner):
 def test_trip_points_are_read_from_every_sample_or_fail():
     assert trip_points("trip = 6.1e-01\nk = 1\ntrip                =  6.2e-01\n") == [0.61, 0.62]
     assert len(trip_points("trip = failed\n")) != SAMPLES
+
+
+def test_the_spec_reader_knows_every_disc_share():
+    assert tuple(share.name for share in disc.shares(afe.read_spec(SPEC))) == afe.DISC_SHARE_NAMES

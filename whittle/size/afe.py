@@ -90,10 +90,10 @@ class Spec:
     core_sigma_share: float
     disc_input: float
     wiring: dict
-    idisc: float = 0.0
-    offset_share: float = 0.0
-    disc_jitter_share: float = 0.0
-    disc_power_share: float = 0.0
+    idisc: float
+    offset_share: float
+    disc_jitter_share: float
+    disc_power_share: float
     out_of_reach: tuple = ()
 
 
@@ -122,11 +122,9 @@ def read_spec(path):
                 number("operating", "vdd"), number("operating", "iref_ua") * 1e-6, number("operating", "vbl"),
                 number("shares", "margin"), number("shares", "csa_power_uw") * 1e-6,
                 number("shares", "csa_jitter_ps") * 1e-12, number("shares", "baseline_e"),
-                number("shares", "core_current_sigma"), number("load", "disc_input_ff") * 1e-15, wiring)
-    spec = dataclasses.replace(spec, idisc=number("operating", "idisc_ua") * 1e-6,
-                               offset_share=number("shares", "offset_e"),
-                               disc_jitter_share=number("shares", "disc_jitter_ps") * 1e-12,
-                               disc_power_share=number("shares", "disc_power_uw") * 1e-6)
+                number("shares", "core_current_sigma"), number("load", "disc_input_ff") * 1e-15, wiring,
+                number("operating", "idisc_ua") * 1e-6, number("shares", "offset_e"),
+                number("shares", "disc_jitter_ps") * 1e-12, number("shares", "disc_power_uw") * 1e-6)
     if spec.threshold >= spec.charge:
         raise SizeError(f"{path}: field sensor.threshold_fc must lie under sensor.charge_fc")
     reach = data["shares"].get("out_of_reach", [])

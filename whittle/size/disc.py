@@ -39,8 +39,6 @@ LOADS = ((1, 2.0), (2, 2.0), (1, 4.0), (2, 4.0), (4, 4.0), (8, 2.0), (8, 4.0), (
 TAIL_FINGERS = range(1, 6)
 STAGE_FINGERS = range(1, 4)
 
-SHARE_NAMES = afe.DISC_SHARE_NAMES
-
 
 @dataclasses.dataclass(frozen=True)
 class Candidate:
