@@ -11,21 +11,26 @@ import re
 import shutil
 import subprocess
 
+import numpy
 import pytest
 
-from whittle import spice
+from whittle import jitter, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 K_T = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
 Q = 1.602176634e-19
 
 
-def run(tmp_path, bench, standin):
+def run(tmp_path, bench, standin, seed=None, edit=("", "")):
+    """Run a bench on a stand-in; seed as signoff gives it, and edit (old, new) on the stand-in's text."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the bench tests cannot run")
     (tmp_path / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
     lines = (ROOT / "benches" / bench).read_text().split("\n")
-    deck = [lines[0], ".param vdd=1.8", (ROOT / "tests" / "cases" / standin).read_text()] + lines[1:]
+    seeded = [] if seed is None else [f".option seed={seed}"]
+    text = (ROOT / "tests" / "cases" / standin).read_text()
+    assert edit[0] in text
+    deck = [lines[0], ".param vdd=1.8", *seeded, text.replace(*edit)] + lines[1:]
     (tmp_path / "deck.sp").write_text("\n".join(deck))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
@@ -157,3 +162,87 @@ def test_disc_delay_and_power_of_a_late_comparator(tmp_path):
     assert values["disc_delay_ns"] == pytest.approx(3.0, abs=0.05)
     # idisc is the only current from vdd_disc: 1.8 V x 0.5 uA
     assert values["disc_power_uw"] == pytest.approx(0.9, rel=0.01)
+
+
+# The jitter bench on its stand-in (tests/cases/afe_noisy.spice), whose noises are two resistors'.
+STEP = 4e-9
+STATIC_BAND = (1 / 19e-6, 1 / (2 * STEP))
+
+
+@pytest.fixture(scope="module")
+def noisy(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("noisy"), "jitter.sp", "afe_noisy.spice", seed=1)
+
+
+def lorentzians(a, b, low, high):
+    """The integral from low to high of 1 / ((1 + (f/a)^2) (1 + (f/b)^2)) df, by partial fractions."""
+    return a * a * b * b / (b * b - a * a) * ((math.atan(high / a) - math.atan(low / a)) / a
+                                              - (math.atan(high / b) - math.atan(low / b)) / b)
+
+
+def test_jitter_bench_csa_noise_of_the_stand_in(noisy):
+    values, log = noisy
+    # 5 MOhm's current noise on Rf || Cf, 4kT Rf up to 1/(2 pi 50 ns), then the 40 ns pole, over the band
+    # of the static case
+    corner, pole = 1 / (2 * math.pi * 50e-9), 1 / (2 * math.pi * 40e-9)
+    noise = math.sqrt(4 * K_T * 5e6 * lorentzians(corner, pole, *STATIC_BAND))
+    assert values["noise_ac_mv"] == pytest.approx(noise * 1e3, rel=0.03), log[-2000:]
+    assert values["noise_static_mv"] == pytest.approx(values["noise_ac_mv"], rel=0.10)
+
+
+def test_jitter_bench_disc_noise_of_the_stand_in(noisy):
+    values, _ = noisy
+    # 1 uA steered into 40 fF beside 1 MOhm from 0.9 - 1 V reaches 0.9 V after 40 ns x ln 2
+    assert values["disc_delay_ns"] == pytest.approx(40 * math.log(2), abs=0.3)
+    # 4kT x 1 MOhm referred to vth, white, over the band 1/(2 delay); the bench's 20 points a decade put
+    # the band's edge between two of them
+    window = 1 / (2 * values["disc_delay_ns"] * 1e-9)
+    assert values["disc_noise_mv"] == pytest.approx(math.sqrt(4 * K_T * 1e6 * (window - 1e3)) * 1e3, rel=0.05)
+    # 1 uA over 2 mV into 1 MOhm, then 9 V/V from the output's 0.1 V tanh, less the tanh's slope at 0.6 V
+    assert values["disc_gain"] == pytest.approx(500 * 9 * (1 - (0.6 / 0.9 - 1) ** 2), rel=0.02)
+
+
+def test_jitter_bench_slope_and_the_calculated_jitter(noisy):
+    values, _ = noisy
+    # 0.5 fC and 2 fC as 1 ns current pulses into Cf, 50 ns decay then the 40 ns pole: the level is the
+    # 0.5 fC peak, the slope that of 2 fC where it crosses the level
+    tick = 5e-12
+    time = numpy.arange(0, 100e-9, tick)
+    per_charge = (numpy.exp(-time / 50e-9) - numpy.exp(-time / 40e-9)) * 50 / 10 / 10e-15
+    per_coulomb = numpy.convolve(numpy.where(time < 1e-9, 1 / 1e-9, 0.0), per_charge)[:time.size] * tick
+    level = 0.5e-15 * per_coulomb.max()
+    crossing = numpy.argmax(2e-15 * per_coulomb > level)
+    slope = 2e-15 * (per_coulomb[crossing + 1] - per_coulomb[crossing - 1]) / (2 * tick)
+    assert values["slope_mv_ns"] == pytest.approx(slope * 1e-6, rel=0.02)
+    calc = math.hypot(values["noise_ac_mv"], values["disc_noise_mv"]) / values["slope_mv_ns"] * 1e3
+    assert values["jitter_calc_ps"] == pytest.approx(calc, rel=1e-6)
+    assert values["disc_jitter_ps"] == pytest.approx(values["disc_noise_mv"] / values["slope_mv_ns"] * 1e3, rel=1e-6)
+
+
+def test_jitter_bench_checks_hold_on_the_stand_in(noisy):
+    """Its comparator decides within a few millivolts, so the spread follows noise over slope."""
+    values, log = noisy
+    results = jitter.judge("stand-in", {name: values[name] for name in jitter.FIGURES})
+    assert all(result.passed for result in results), [result.text for result in results]
+
+
+def test_jitter_bench_repeats_under_one_seed(noisy, tmp_path):
+    (tmp_path / "again").mkdir()
+    (tmp_path / "other").mkdir()
+    again, _ = run(tmp_path / "again", "jitter.sp", "afe_noisy.spice", seed=1)
+    other, _ = run(tmp_path / "other", "jitter.sp", "afe_noisy.spice", seed=2)
+    assert again["jitter_ps"] == noisy[0]["jitter_ps"]
+    assert other["jitter_ps"] != noisy[0]["jitter_ps"]
+
+
+def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path):
+    # a 4 ns pole puts csa_out's band near 40 MHz, past 1/(8 x 4 ns)
+    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", "pole 4\n"))
+    assert values["csa_band_mhz"] * 1e6 * STEP > 1 / 8, log[-2000:]
+    assert not isinstance(values.get("jitter_ps"), float), log[-2000:]
+
+
+def test_a_dead_output_gives_no_channel_jitter(tmp_path):
+    values, log = run(tmp_path, "jitter.sp", "afe_dead.spice", seed=1)
+    assert not isinstance(values.get("jitter_ps"), float), log[-2000:]
+    assert not isinstance(values.get("jitter_calc_ps"), float), log[-2000:]

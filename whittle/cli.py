@@ -15,11 +15,12 @@ import time
 
 import pandas as pd
 
-from whittle import kit, pelgrom, plots, spice, table
+from whittle import jitter, kit, pelgrom, plots, spice, table
 from whittle.size import afe, disc
 
 DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
-PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError)
+PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError,
+            jitter.JitterError)
 BLOCKS = ("afe",)
 
 
@@ -52,6 +53,10 @@ def parser():
     size.add_argument("--spec", required=True, type=pathlib.Path, help="the block's specification, e.g. specs/pixel_afe.toml")
     size.add_argument("--out", default="build/gen", type=pathlib.Path)
     size.add_argument("--tables", default="build/tables", type=pathlib.Path, help="where `whittle table` wrote")
+    checks = commands.add_parser("jitter", help="the jitter bench's own checks on a sign-off run")
+    checks.add_argument("--run", default=jitter.RUN, type=pathlib.Path, help="the sign-off run's folder")
+    checks.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
+    checks.add_argument("--pending", default=jitter.PENDING, type=pathlib.Path, help="the list of open items")
     return top
 
 
@@ -60,6 +65,8 @@ def main(argv=None):
         arguments = parser().parse_args(argv)
         if arguments.command == "size":
             return run_size(arguments)
+        if arguments.command == "jitter":
+            return run_jitter(arguments)
         return run_table(arguments)
     except (UsageError, *PROBLEMS) as error:
         print(f"whittle: {error}", file=sys.stderr)
@@ -215,3 +222,11 @@ def run_size(arguments):
         print(line)
     print(f"whittle size afe: {', '.join(str(out / path.relative_to(stage)) for path in written)}")
     return 0
+
+
+def run_jitter(arguments):
+    """Print each check at each corner; status 1 where a check and the pending list disagree."""
+    lines, agree = jitter.report(arguments.run, arguments.limits, arguments.pending)
+    for line in lines:
+        print(line)
+    return 0 if agree else 1

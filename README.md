@@ -24,6 +24,9 @@ klayout and pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
 `signoff run signoff/afe.toml` judges DRC, LVS, extraction, the specification over corners and
 mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means everything that failed stands on `signoff/pending`, which CI prints last.
+After it, `python3 -m whittle jitter` holds the jitter bench's figures at each corner to the project's
+own checks (doc/jitter.md). A check that fails must stand on signoff/pending, and one that passes must
+not.
 
 ## Layout of the repository
 
@@ -33,12 +36,12 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 | specs/ | the pixel's specification for the sizing (pixel_afe.toml: sensor, operating point, budget shares, wiring) |
 | design/ | afe.json, the sizing's result with its operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
-| benches/ | ngspice decks that signoff runs (pulse, noise, offset) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
+| benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
-| doc/ | the design notes and sizing of the csa (csa.md) and the disc with the channel's ports (disc.md), with the schematics' pictures (*_schematic.svg, committed, generated), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
+| doc/ | the design notes and sizing of the csa (csa.md) and the disc with the channel's ports (disc.md), the jitter bench and its checks (jitter.md), with the schematics' pictures (*_schematic.svg, committed, generated), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
 
 ## Other commands
 
@@ -47,6 +50,7 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
     make design      # size, then copy build/gen/ to the committed design/, xschem/*.tcl, cells/ and doc/ (a developer's step, never CI's)
     make layout      # build/gds/{csa,disc,afe}.gds from the committed parameters
     make signoff     # the sign-off alone
+    python3 -m whittle jitter    # the jitter bench's own checks on the last sign-off run (doc/jitter.md)
     python3 -m whittle table --help          # the table command's options (doc/table.md)
     python3 -m whittle size afe --spec specs/pixel_afe.toml   # the sizing and its table of rows and shares (doc/csa.md, doc/disc.md)
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
@@ -59,7 +63,7 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
 sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
-and prints signoff/pending last.
+and the jitter bench's own checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1576 s from the tests to the verdict
 in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 151ddb8,
