@@ -2,8 +2,8 @@ Design review
 =============
 
 This is the project's one review table. It holds the findings of the plan's review (DR-1 to DR-12),
-the two cases of the second review (issue 5) and the second round of the plan's review, held after the
-csa was signed off (DR-13 to DR-18). Each row gives the failing case, how serious it is, what the
+the two cases of the second review (issue 5), the second round of the plan's review, held after the
+csa was signed off (DR-13 to DR-18), and a case that the jitter bench brought up (case 3, issue 11). Each row gives the failing case, how serious it is, what the
 project did about it, and the test or run that shows the fix holds. A row whose part is not built yet
 names the part that will build it.
 
@@ -81,9 +81,11 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
    * - DR-9
      - medium
      - The jitter bench at a 50 ps noise step takes 7 to 10 minutes a corner.
-     - The noise step at 1/(32 f-3dB) of the CSA and pulses 150 ns apart. Not built yet. The jitter
-       bench will build it.
-     - The jitter bench's static check against .noise and its cost per corner.
+     - A 4 ns noise step, 1/17.7 of csa_out's f-3dB at worst, and 50 pulses 500 ns apart, past the
+       CSA's ringing after a pulse. The extracted afe costs 2.6 ms a time point, so a corner still takes
+       8 to 9 minutes (doc/jitter.md).
+     - The static check, ``whittle jitter``'s static_noise, within 1 % at every corner, and the cost per
+       corner in doc/jitter.md.
    * - DR-10
      - medium
      - ``whittle check --mc 40`` ran every bench for every sample, past five hours on 2 cores.
@@ -113,9 +115,10 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - high
      - The jitter bench's noise sources stand for the CSA alone, so the discriminator's own noise is
        left out.
-     - A second source for the discriminator's input-referred noise, sized from its .noise at the trip
-       point. Not built yet. The jitter bench will build it.
-     - ``whittle:jitter:disc_noise`` on signoff/pending until the jitter bench shows it.
+     - A second source in series with vth for the discriminator's input-referred noise, sized from its
+       .noise with a DC loop holding it at its trip point (benches/jitter.sp).
+     - ``whittle jitter``'s disc_noise check at every corner, and
+       ``tests/test_benches.py::test_jitter_bench_disc_noise_of_the_stand_in``.
    * - DR-13
      - high
      - The CSA's baseline spreads about 950 e- at ss, which a 4-bit trim cannot bring to 60 e-.
@@ -132,15 +135,14 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - The jitter budget on the extracted netlist with the disc's input load. ``whittle size afe``
        sizes the disc within the 15 fF the CSA is sized for, predicts the CSA's noise over slope with
        csa_out's wiring from the extraction of csa and disc together, and the disc's own noise over the
-       same slope. The jitter bench is not built yet.
-     - The project's row csa_jitter on the extracted afe with the disc in place (out of reach and
-       listed as ``whittle:miss:csa_jitter``), and the jitter bench at five corners to come.
+       same slope.
+     - The jitter bench at five corners on the extracted afe, which misses the row (426 ps at ss, listed
+       as afe:spec:jitter). Noise over slope falls short by three to four times (case 3).
    * - DR-15
      - medium
      - trnoise does not repeat under a fixed seed, so a met jitter row would fail CI at random.
-     - trrandom sources and a pulse count with three standard errors inside the margin. Not built yet.
-       The jitter bench will build it.
-     - Two runs of the jitter bench with equal jitter_ps.
+     - trrandom sources and 50 counted pulses, three standard errors inside the margin.
+     - ``tests/test_benches.py::test_jitter_bench_repeats_under_one_seed``.
    * - DR-16
      - medium
      - A threshold taken from the schematic sits about 500 e- high on the extracted netlist.
@@ -157,8 +159,17 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - medium
      - An AC-coupled disc input misses the jitter share and lets the baseline drift with the hit rate.
      - The disc stays DC-coupled to csa_out (xschem/afe.sch, doc/disc.md).
-     - The rows csa_baseline and csa_jitter on the extracted afe with the disc in place (both missed,
-       listed on signoff/pending).
+     - The row csa_baseline and the noise bench's csa_jitter_ps on the extracted afe with the disc in
+       place (both missed, listed on signoff/pending).
+   * - case 3
+     - high
+     - The sizing and the jitter budget take the channel's jitter as noise over the slope at the
+       threshold, but the disc's pair gathers the input's noise until csa_out has flattened. On the
+       extracted afe the spread is 3.2 to 4.3 times noise over slope.
+     - None yet. The disc must decide while csa_out is steep, and the sizing must predict the
+       gathering. The jitter row stays open (doc/jitter.md).
+     - ``whittle jitter``'s noise_over_slope check, which fails at every corner and is listed as
+       ``whittle:jitter:noise_over_slope``.
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------
@@ -193,7 +204,19 @@ Case 2: the jitter figure leaves out the discriminator's own noise
 
 An ngspice transient carries no device noise, so noise sources sized from the CSA's .noise stand for
 the CSA alone. The discriminator's pair, load and gain stage would be noiseless in the jitter bench.
-The case holds for the plan by reasoning. Nothing is built yet to simulate it, since there is neither
-a discriminator nor a jitter bench. When the bench is built it adds a source for the discriminator's
-input-referred noise, sized from a .noise run of the discriminator biased at its trip point. It
-measures crossing times at the discriminator's output and uses the same term in jitter_calc_ps.
+The jitter bench (benches/jitter.sp) adds a source in series with vth for the discriminator's
+input-referred noise. It is sized from .noise at hit with the discriminator held at its trip point by a
+loop that closes at DC only. The bench measures crossing times at hit and uses the same term in
+jitter_calc_ps. On the extracted afe that term is 12.1 to 18.7 ps over the slope (doc/jitter.md).
+
+Case 3: noise over slope leaves out how the discriminator decides
+------------------------------------------------------------------
+
+The jitter bench on the extracted afe gives a spread of 263 to 426 ps, where noise over the slope at
+the threshold gives 83 to 102 ps. The bench itself follows noise over slope on a stand-in whose
+comparator decides within 2 mV (doc/jitter.md). The disc's weak-inversion pair stays linear until its
+input is about 2nUT past vth, and a 2 fC signal peaks only 100 to 125 mV past the threshold. The disc
+therefore gathers the input's noise up to where csa_out has flattened, and at ss the spread matches a
+slope of 4.4 mV/ns against 18.4 mV/ns at the threshold. Runs with one source held at zero show both the
+CSA's noise and the disc's own enlarged. The sizing's jitter prediction and the budget's shares rest on
+noise over slope, so both need the disc's decision in them before the row can be met.

@@ -272,6 +272,9 @@ signoff/pending. The CSA's jitter rose from 87.8 to 103.5 ps at ss with the disc
 and the wiring to it put 39.9 fF on csa_out where the csa alone had 21.9 fF and 15 fF were expected
 for the disc. The first layout of csa and disc ran the join 91 um along the csa's channel (55.3 fF on
 csa_out, 119 ps at ss); the csa is now mirrored in afe so that its out track ends next to the disc.
+Since the jitter bench (doc/jitter.md) judges the channel's jitter row, csa_jitter has no row of its
+own. The noise bench still prints csa_jitter_ps, and the CSA share's miss stays listed as
+whittle:miss:csa_jitter.
 
 Planted faults of this cell, from the same run: feedback_cap_doubled gives 33.6 to 47.1 mV/fC
 (sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing

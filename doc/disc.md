@@ -124,7 +124,8 @@ predicted jitter already leaves no room for extraction, which added about 10 % t
 the csa's signed-off run (doc/csa.md). The design's sizing carries the wiring of the first layout of
 csa and disc (39.9 fF on csa_out, specs/pixel_afe.toml), and with it the channel's jitter is predicted
 at 100.8 ps at ss, over the row's 100 ps: the CSA's own part (92.0 ps) is the most of it. The jitter
-bench of the next issue judges the row. The miss stands on
+bench measures 426 ps at ss on the extracted afe, four times the prediction, because the disc's pair
+gathers the input's noise past the threshold (doc/jitter.md). The offset's miss stands on
 signoff/pending as whittle:miss:disc_offset. The trim absorbs it: the untrimmed threshold sigma
 (baseline and offset in quadrature, about 500 e- at ss) sets the DAC's span, and a 4-bit trim over
 plus and minus 3 sigma leaves about 0.115 of it, which the trim bench will judge.
