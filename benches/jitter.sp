@@ -33,8 +33,8 @@ Bcopy copy 0 v = v(hit)
 Lhold copy held 1G
 Chold held 0 1
 Bth level 0 v = {loop} * v(held) + (1 - {loop}) * {vth_v}
-* Start the noise values 3/8 of a step late, clear of the pulses' corners: a value change on a corner stops this ngspice with
-* "timestep too small".
+* Start the noise values 3/8 of a step late, clear of the pulses' corners: a value change on a corner
+* stops this ngspice with "timestep too small".
 Vdn vth level dc 0 ac 1 trrandom(2 {step} {3 * step / 8} {sigma_disc} 0)
 
 * the detector with its noise source below it; current out of the input node: electrons in
@@ -168,8 +168,10 @@ if vecmax(lead) lt period_s
 end
 * With the step too long for the band, or a pulse without an edge, step_held or every_edge does not exist
 * and the next line is an error: no figure.
-let jitter_ps = sqrt(mean((lead - mean(lead))^2) * pulses_n / (pulses_n - 1)) * 1e12 * {$noise_plot}.step_held * every_edge
-let jitter_calc_ps = sqrt({$noise_plot}.noise_ac_mv^2 + {$noise_plot}.disc_noise_mv^2) / {$pulse_plot}.slope_mv_ns * 1e3
+let spread = sqrt(mean((lead - mean(lead))^2) * pulses_n / (pulses_n - 1))
+let jitter_ps = spread * 1e12 * {$noise_plot}.step_held * every_edge
+let noise_mv = sqrt({$noise_plot}.noise_ac_mv^2 + {$noise_plot}.disc_noise_mv^2)
+let jitter_calc_ps = noise_mv / {$pulse_plot}.slope_mv_ns * 1e3
 print jitter_ps jitter_calc_ps
 .endc
 .end

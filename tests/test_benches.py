@@ -235,10 +235,20 @@ def test_jitter_bench_repeats_under_one_seed(noisy, tmp_path):
     assert other["jitter_ps"] != noisy[0]["jitter_ps"]
 
 
-def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path):
-    # a 4 ns pole puts csa_out's band near 40 MHz, past 1/(8 x 4 ns)
-    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", "pole 4\n"))
-    assert values["csa_band_mhz"] * 1e6 * STEP > 1 / 8, log[-2000:]
+@pytest.mark.parametrize("ohms, band, held", [("6", 31.62, False), ("6.5", 28.18, True)])
+def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path, ohms, band, held):
+    """A pole of 6 ohm x 1 nF puts csa_out's band on the .noise point just past 1/(8 x 4 ns) = 31.25 MHz,
+    and one of 6.5 ohm on the point below it."""
+    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", f"pole {ohms}\n"))
+    assert values["csa_band_mhz"] == pytest.approx(band, abs=0.01), log[-2000:]
+    assert isinstance(values.get("jitter_ps"), float) is held, log[-2000:]
+
+
+def test_a_pulse_without_an_edge_gives_no_channel_jitter(tmp_path):
+    """hit goes dead 10 us into each transient, so the later pulses of the train find no edge."""
+    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1,
+                      edit=("Bhit hit vss v = v(vdd_disc)", "Bhit hit vss v = (time < 10u) * v(vdd_disc)"))
+    assert isinstance(values.get("noise_static_mv"), float), log[-2000:]
     assert not isinstance(values.get("jitter_ps"), float), log[-2000:]
 
 

@@ -80,7 +80,8 @@ From `signoff run signoff/afe.toml` on the extracted afe at commit 8fa689b (verd
 | csa_band_mhz | 12.6 | 14.1 | 12.6 | 14.1 | 14.1 |
 
 The jitter row misses at every corner, by a factor of 2.6 at ff and 4.3 at ss. It stands on
-signoff/pending as afe:spec:jitter with its figure.
+signoff/pending as afe:spec:jitter with its figure. The .ci/run of the same commit on a fresh clone
+printed the same jitter_ps at every corner, to the last digit.
 
 ## Hand calculation at tt
 
@@ -140,7 +141,8 @@ every corner must not. CI runs it after the sign-off.
 The bench's arithmetic is tested on the stand-in against hand values (tests/test_benches.py): the
 CSA's noise from 4kT x 5 MOhm through two poles, the disc's from 4kT x 1 MOhm over 1/(2 delay), the
 delay, the gain at the trip point and the slope. Two runs with seed 1 give equal jitter_ps, and seed 2
-a different one. A step too long for the CSA's band, and a dead output, give no jitter_ps.
+a different one. A band on the .noise point just past 1/(8 step) gives no jitter_ps, and the point below
+it does. A train in which some pulses find no edge gives none, and neither does a dead output.
 
 ## Cost
 
