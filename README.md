@@ -65,9 +65,9 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
 and the jitter bench's own checks, and prints signoff/pending last.
 
-Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 1576 s from the tests to the verdict
-in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit 151ddb8,
-2026-12-21, with a second CI run on the other six cores at the same time). Of that, `make test` (275
-tests) took 205 s, `make tables` 168 s, the sign-off's spec check 942 s, most of it in the 120
-mismatch samples of the offset bench (40 each at tt, ss and ff) on the extracted netlist, and the
-planted faults 182 s.
+Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 2199 s from the tests to the verdict
+in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit f48e593,
+2026-12-21, with a second CI run on the other six cores at the same time). Of that, `make test` (307
+tests) took 246 s, `make tables` 167 s, the sign-off's spec check 1559 s, most of it in the 120
+mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
+the extracted netlist, and the planted faults 147 s.

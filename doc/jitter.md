@@ -46,9 +46,9 @@ vth to hit at 1 kHz (disc_gain) and the CSA's band (csa_band_mhz).
 |---|---|---|
 | counted pulses | 50 | the rms of 50 crossings has a standard error of 1/sqrt(2 x 50) = 10 %, so three of them fit in the row's margin of 1.3 |
 | pulse spacing | 500 ns | a 2 fC pulse returns to the baseline in about 130 ns, undershoots by 42 mV at 200 ns and rings until about 700 ns (ss). At 500 ns each pulse starts about 3 mV high, the same for every counted pulse once two have passed |
-| noise step | 4 ns | csa_out's response to Vcn falls to half its peak power at 12.6 to 14.1 MHz, so 4 ns is 1/17.7 of 1/f-3dB at worst. The bench prints no jitter_ps if the step passes 1/(8 f-3dB) |
+| noise step | 4 ns | csa_out's response to Vcn falls to half its peak power at 12.6 to 14.1 MHz, so 4 ns is 1/(17.7 f-3dB) at worst. The bench prints no jitter_ps if the step passes 1/(8 f-3dB) |
 | static window | 19 us | csa_out's noise has a statistical bandwidth of about 14 MHz at ss, so 19 us holds about 530 degrees of freedom and the rms a standard error of 3 % |
-| time step on the pulses | at most 500 ps | at tt with 12 pulses the spread was 246, 247, 253 and 301 ps at 100 ps, 200 ps, 500 ps and 1 ns (scratch runs like those in the next section) |
+| time step on the pulses | at most 500 ps | at tt with 12 pulses the spread was 246, 247, 253 and 301 ps at 100 ps, 200 ps, 500 ps and 1 ns (scratch runs, as described in the section on the spread below) |
 
 The architecture planned a 200 ps step, 150 ns spacing and 3 minutes a corner (section 9). We changed
 the step and the spacing and kept the 50 pulses. At 150 ns each pulse would start 32 mV under the
@@ -56,10 +56,10 @@ baseline, in the undershoot of the one before. Each change of a source's value c
 five time points, so a 200 ps step would cost twenty times the points of a 4 ns one.
 
 A value change of a noise source that falls on a pulse's corner stops this ngspice with "timestep too
-small". The sources start 3/8 of a step late and the counted pulses 0.3 ns after the round microsecond,
-so no corner meets a noise value's change. The transients use KLU, which ran the extracted afe 2.5
-times as fast as the default solver. This ngspice runs .noise only with the default solver, so the
-bench switches between the two.
+small", and so can a time point that lands a rounding error short of a corner. The sources start 3/8 of
+a step late and the pulses 0.3 ns past the round 1 us. The transients use KLU, which ran the extracted
+afe 2.5 times as fast as the default solver. This ngspice runs .noise only with the default solver, so
+the bench switches between the two.
 
 ## Figures
 
@@ -80,8 +80,8 @@ From `signoff run signoff/afe.toml` on the extracted afe at commit 8fa689b (verd
 | csa_band_mhz | 12.6 | 14.1 | 12.6 | 14.1 | 14.1 |
 
 The jitter row misses at every corner, by a factor of 2.6 at ff and 4.3 at ss. It stands on
-signoff/pending as afe:spec:jitter with its figure. The .ci/run of the same commit on a fresh clone
-printed the same jitter_ps at every corner, to the last digit.
+signoff/pending as afe:spec:jitter with its figure. The .ci/run of commit f48e593, with the same bench,
+on a fresh clone printed the same jitter_ps at every corner, to the last digit.
 
 ## Hand calculation at tt
 
@@ -101,16 +101,16 @@ The bench prints 93.5 ps. The static case agrees with .noise to under 1 % at eve
 Noise over slope holds for a comparator that decides at the instant its input crosses the threshold.
 Our disc does not. Its pair is a pfet_01v8_lvt pair in weak inversion, and it stays in its linear range
 until its input is about 2nUT past vth, some 70 mV at tt and 85 mV at ss. A 2 fC signal peaks only
-100 mV (ss) to 125 mV (tt) past the 0.5 fC level. So the pair steers current into load_in (51 fF of wiring) all the way from the crossing
-to near the peak, and the decision gathers the input's noise over that stretch, where csa_out flattens.
-In a noiseless 2 fC run at ss on the same netlist, csa_out rises 18.4 mV/ns at the threshold,
-7.1 mV/ns 70 mV past it and 4.8 mV/ns 80 mV past it.
-The spread at ss, 425.9 ps for 1.88 mV of noise, matches an effective slope of 4.4 mV/ns.
+100 mV (ss) to 125 mV (tt) past the 0.5 fC level. So the pair steers current into load_in (51 fF of
+wiring) all the way from the crossing to near the peak, and the decision gathers the input's noise over
+that stretch, where csa_out flattens. In a noiseless 2 fC run at ss on the same netlist, csa_out rises
+18.4 mV/ns at the threshold, 7.1 mV/ns 70 mV past it and 4.8 mV/ns 80 mV past it. The spread at ss,
+425.9 ps for 1.88 mV of noise, matches an effective slope of 4.4 mV/ns.
 
 Two runs at tt with 12 pulses, one with each source held at zero, split the spread. They ran in a
 scratch folder on the extracted afe of the sign-off run, with an earlier form of the deck that held
-1 us of static case and the pulses in one transient. The
-CSA's noise alone gave 210 ps and the disc's alone 115 ps, against 92 and 15.5 ps of noise over slope.
+1 us of static case and the pulses in one transient. The CSA's noise alone gave 210 ps and the disc's
+alone 115 ps, against 92 and 15.5 ps of noise over slope.
 Both are enlarged, the disc's most, because its white source reaches the pair at every frequency and
 the pair's gathering is not a band of 1/(2 delay).
 
@@ -149,5 +149,5 @@ it does. A train in which some pulses find no edge gives none, and neither does 
 Five corners at once on the 8-core machine took 502 to 549 s a corner in a scratch folder. A 2 us
 transient with both sources on took about 2.6 ms a time point with KLU. The sign-off ran the same five
 runs beside its other benches within its spec check of 490 s. That is past the 3 minutes a corner that
-the architecture planned. By that count the five runs add about 22 minutes to CI on 2 cores, which
-stays inside its 60 minutes. The README gives the measured CI time.
+the architecture planned. On 2 cores the spec check took 1559 s at commit f48e593, against 942 s at
+151ddb8 before the bench, and the whole of .ci/run 2199 s, inside its 60 minutes (README).
