@@ -126,3 +126,4 @@ def test_command_status(tmp_path, capsys):
     assert cli.main(arguments + ["--pending", str(pending(tmp_path, "whittle:jitter:static_noise"))]) == 0
     assert "static_noise      ff      FAIL" in capsys.readouterr().out
     assert cli.main(["jitter", "--run", str(tmp_path / "none"), "--limits", str(LIMITS)]) == 2
+    assert cli.main(arguments[:3] + ["--limits", str(tmp_path / "none.toml")]) == 2

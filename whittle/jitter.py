@@ -97,12 +97,8 @@ def listed(pending):
 
 def report(run=RUN, limits=kit.LIMITS, pending=PENDING):
     """The lines to print and whether every check agrees with the pending list."""
-    try:
-        corners = list(kit.corners(limits))
-    except kit.KitError as error:
-        raise JitterError(str(error)) from None
     results = []
-    for corner in corners:
+    for corner in kit.corners(limits):
         results += judge(corner, read_log(pathlib.Path(run) / "spec" / "jitter" / corner / "run.log"))
     open_items = listed(pending)
     lines = [f"{'check':<18}{'corner':<8}{'':<6}figures"]
