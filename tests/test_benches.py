@@ -9,7 +9,6 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 
 import numpy
 import pytest
@@ -21,30 +20,36 @@ K_T = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
 Q = 1.602176634e-19
 
 
-def run(tmp_path, bench, standin, seed=None, edit=("", "")):
-    """Run a bench on a stand-in; seed as signoff gives it, and edit (old, new) on the stand-in's text."""
+def run(tmp_path, bench, standin, seed=None, edit=("", ""), fails=None):
+    """Run a bench on a stand-in through the project's runner; seed as signoff gives it, and edit (old, new)
+    on the stand-in's text. For a stand-in built to leave a figure unmeasured, fails is a pattern that the
+    run's first error must match; without it the run must end without an error."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the bench tests cannot run")
-    (tmp_path / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
     lines = (ROOT / "benches" / bench).read_text().split("\n")
     seeded = [] if seed is None else [f".option seed={seed}"]
     text = (ROOT / "tests" / "cases" / standin).read_text()
     assert edit[0] in text
-    deck = [lines[0], ".param vdd=1.8", *seeded, text.replace(*edit)] + lines[1:]
-    (tmp_path / "deck.sp").write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
+    deck = "\n".join([lines[0], ".param vdd=1.8", *seeded, text.replace(*edit)] + lines[1:])
+    if fails is None:
+        log = spice.run(tmp_path, deck)
+    else:
+        with pytest.raises(spice.SpiceError) as error:
+            spice.run(tmp_path, deck)
+        reason = str(error.value).rpartition("; see ")[0]
+        assert re.search(fails, reason), reason
+        log = error.value.log.read_text()
     values = {}
-    for name, value in re.findall(r"(?m)^(?:\w+\d\.)?(\w+)\s*=\s*(\S+)", done.stdout):
+    for name, value in re.findall(r"(?m)^(?:\w+\d\.)?(\w+)\s*=\s*(\S+)", log):
         try:
             values[name.lower()] = float(value)
         except ValueError:
             values[name.lower()] = value
-    return values, done.stdout
+    return values, log
 
 
 def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):
-    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice", fails=r"measure\s+hit_fall\b")
     # 2 fC onto 10 fF: 200 mV, so 100 mV/fC; the 1 GOhm beside Cf loses under 0.1 % in the window
     assert values["sensitivity_mv_fc"] == pytest.approx(100.0, rel=0.005)
     # the only supply current is iref's: 1.8 V x 2 uA
@@ -52,7 +57,7 @@ def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):
 
 
 def test_pulse_channel_power_and_threshold(tmp_path):
-    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    values, _ = run(tmp_path, "pulse.sp", "afe_ideal.spice", fails=r"measure\s+hit_fall\b")
     # iref and idisc both come from the supplies: 1.8 V x (2 + 0.5) uA
     assert values["power_uw"] == pytest.approx(1.8 * 2.5, rel=0.01)
     # the 0.5 fC level on 10 fF
@@ -68,13 +73,13 @@ def test_time_over_threshold_of_a_known_discharge(tmp_path):
 
 def test_a_hit_that_never_returns_gives_no_time_over_threshold(tmp_path):
     """The ideal amplifier has no discharge, so 10 fC holds hit high to the end of the run."""
-    values, log = run(tmp_path, "pulse.sp", "afe_ideal.spice")
+    values, log = run(tmp_path, "pulse.sp", "afe_ideal.spice", fails=r"measure\s+hit_fall\b")
     assert isinstance(values.get("power_uw"), float), log[-2000:]
     assert not isinstance(values.get("tot_10fc_ns"), float), log[-2000:]
 
 
 def test_a_hit_that_never_rises_gives_no_time_over_threshold(tmp_path):
-    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("tot_10fc_ns"), float), log[-2000:]
     assert not isinstance(values.get("threshold_mv"), float), log[-2000:]
 
@@ -95,7 +100,7 @@ def test_offset_bench_baseline_and_disc_offset_in_electrons(tmp_path):
 
 
 def test_a_dead_output_gives_no_offsets(tmp_path):
-    values, log = run(tmp_path, "offset.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "offset.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("baseline_e"), float), log[-2000:]
     assert not isinstance(values.get("disc_offset_e"), float), log[-2000:]
 
@@ -128,31 +133,31 @@ def test_noise_jitter_of_a_single_pole_output(tmp_path):
 def test_a_dead_output_gives_no_sensitivity(tmp_path):
     """The output never rises: the bench prints no figure (a failed measure), never a 0 that a limit
     would judge; signoff takes a failed measure as no value."""
-    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("sensitivity_mv_fc"), float), log[-2000:]
     assert re.search(r"(?m)^\s*sensitivity_mv_fc\s*=\s*failed", log) or "sensitivity_mv_fc" not in values
 
 
 def test_a_dead_output_gives_no_enc(tmp_path):
-    values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "noise.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("enc_e"), float), log[-2000:]
 
 
 def test_a_dead_output_gives_no_baseline(tmp_path):
-    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "pulse.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("baseline_e"), float), log[-2000:]
 
 
 def test_a_comparator_that_never_trips_gives_no_offset(tmp_path):
     """hit stays high for every vth of the sweep: no trip point, so no offset, while the CSA's figures stand."""
-    values, log = run(tmp_path, "offset.sp", "afe_stuck.spice")
+    values, log = run(tmp_path, "offset.sp", "afe_stuck.spice", fails=r"measure\s+t_falls\b")
     assert abs(values["baseline_e"]) < 2, log[-2000:]
     assert not isinstance(values.get("disc_offset_e"), float), log[-2000:]
     assert not isinstance(values.get("disc_offset_mv"), float), log[-2000:]
 
 
 def test_a_dead_output_gives_no_jitter(tmp_path):
-    values, log = run(tmp_path, "noise.sp", "afe_dead.spice")
+    values, log = run(tmp_path, "noise.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("csa_jitter_ps"), float), log[-2000:]
 
 
@@ -235,11 +240,12 @@ def test_jitter_bench_repeats_under_one_seed(noisy, tmp_path):
     assert other["jitter_ps"] != noisy[0]["jitter_ps"]
 
 
-@pytest.mark.parametrize("ohms, band, held", [("6", 31.62, False), ("6.5", 28.18, True)])
-def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path, ohms, band, held):
+@pytest.mark.parametrize("ohms, band, held, fails", [("6", 31.62, False, r"step_held"), ("6.5", 28.18, True, None)])
+def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path, ohms, band, held, fails):
     """A pole of 6 ohm x 1 nF puts csa_out's band on the .noise point just past 1/(8 x 4 ns) = 31.25 MHz,
     and one of 6.5 ohm on the point below it."""
-    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", f"pole {ohms}\n"))
+    values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", f"pole {ohms}\n"),
+                      fails=fails)
     assert values["csa_band_mhz"] == pytest.approx(band, abs=0.01), log[-2000:]
     assert isinstance(values.get("jitter_ps"), float) is held, log[-2000:]
 
@@ -247,12 +253,13 @@ def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path, ohms, band,
 def test_a_pulse_without_an_edge_gives_no_channel_jitter(tmp_path):
     """hit goes dead 10 us into each transient, so the later pulses of the train find no edge."""
     values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1,
-                      edit=("Bhit hit vss v = v(vdd_disc)", "Bhit hit vss v = (time < 10u) * v(vdd_disc)"))
+                      edit=("Bhit hit vss v = v(vdd_disc)", "Bhit hit vss v = (time < 10u) * v(vdd_disc)"),
+                      fails=r"measure\s+edge\b")
     assert isinstance(values.get("noise_static_mv"), float), log[-2000:]
     assert not isinstance(values.get("jitter_ps"), float), log[-2000:]
 
 
 def test_a_dead_output_gives_no_channel_jitter(tmp_path):
-    values, log = run(tmp_path, "jitter.sp", "afe_dead.spice", seed=1)
+    values, log = run(tmp_path, "jitter.sp", "afe_dead.spice", seed=1, fails=r"measure\s+t_cross\b")
     assert not isinstance(values.get("jitter_ps"), float), log[-2000:]
     assert not isinstance(values.get("jitter_calc_ps"), float), log[-2000:]

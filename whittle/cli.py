@@ -15,12 +15,12 @@ import time
 
 import pandas as pd
 
-from whittle import jitter, kit, pelgrom, plots, spice, table
+from whittle import jitter, kit, pelgrom, plots, spice, table, template
 from whittle.size import afe, disc
 
 DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError,
-            jitter.JitterError)
+            jitter.JitterError, template.TemplateError)
 BLOCKS = ("afe",)
 
 

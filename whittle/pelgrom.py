@@ -11,7 +11,7 @@ import math
 import numpy as np
 import pandas as pd
 
-from whittle import kit, spice
+from whittle import kit, spice, template
 
 SEED = 11
 STEP = 0.01
@@ -30,21 +30,17 @@ def geometries(device):
     return ((device.wmin, device.lmin),) + tuple(size for size in SQUARES if size[1] > device.lmin)
 
 
+def instances(device, pairs):
+    """(name, W, L) of every device of the deck: sides a and b of each pair of each geometry."""
+    return [(f"{side}{number}_{pair}", width, length) for number, (width, length) in enumerate(geometries(device))
+            for pair in range(pairs) for side in "ab"]
+
+
 def deck(device, corner, pairs):
-    sign = 1 if device.polarity == "n" else -1
-    lines = [f"* whittle pelgrom: {device.model}, {pairs} pairs a geometry, mismatch on, seed {SEED}"]
-    lines += kit.model_lines(corner, mismatch=True)
-    lines += [f".option seed={SEED}", f".temp {corner.temp:g}", "vg g 0 0", f"vd d 0 {sign * VDS:g}"]
-    saves = ["v(g)"]
-    for number, (width, length) in enumerate(geometries(device)):
-        for pair in range(pairs):
-            for side in "ab":
-                name = f"{side}{number}_{pair}"
-                lines += [f"vp{name} d d{name} 0", f"x{name} d{name} g 0 0 {device.model} w={width:g} l={length:g}"]
-                saves.append(f"i(vp{name})")
-    lines += [".control", "save " + " ".join(saves), f"dc vg 0 {sign * 1.8:g} {sign * STEP:g}", "write pairs.raw",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The Monte Carlo deck of one device (templates/pelgrom.sp.j2); it writes pairs.raw."""
+    return template.render("pelgrom.sp.j2", device=device, corner=corner, pairs=pairs, seed=SEED, vds=VDS, step=STEP,
+                           sign=1 if device.polarity == "n" else -1, models=kit.model_lines(corner, mismatch=True),
+                           instances=instances(device, pairs))
 
 
 def run(device, corner, pairs, folder):

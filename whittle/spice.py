@@ -1,6 +1,6 @@
 """The project's ngspice runner: one run folder, one thread, the kit's start-up settings, and readers
-for what a run writes (binary raw files and wrdata columns). A run that fails raises SpiceError with
-one line naming its log.
+for what a run writes (binary raw files through spicelib, and wrdata columns). A run that fails raises
+SpiceError with one line naming its log.
 """
 
 import os
@@ -9,6 +9,7 @@ import re
 import subprocess
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 # The kit's ss models stop on a BSIM4 parameter check (Pclm < 0) without the last two lines (DR-17).
 SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
@@ -19,7 +20,11 @@ _ERROR = re.compile(r"^\s*(error\b|fatal\b|.*\berror:|.*simulation\(s\) aborted|
 
 
 class SpiceError(Exception):
-    """An ngspice run that failed, or a file it wrote that cannot be read."""
+    """An ngspice run that failed, or a file it wrote that cannot be read; log is a failed run's log."""
+
+    def __init__(self, message, log=None):
+        super().__init__(message)
+        self.log = log
 
 
 def version():
@@ -52,7 +57,7 @@ def run(folder, deck, name="deck"):
     errors = [number for number, line in enumerate(lines) if _ERROR.match(line)]
     if errors or done.returncode != 0:
         reason = _reason(lines, errors[0]) if errors else f"exit status {done.returncode}"
-        raise SpiceError(f"ngspice failed ({reason}); see {log}")
+        raise SpiceError(f"ngspice failed ({reason}); see {log}", log)
     return text
 
 
@@ -65,59 +70,47 @@ def _reason(lines, number):
 
 
 def read_raw(path):
-    """The plots of a binary ngspice raw file (several may be appended), each {vector name: array}."""
+    """The plots of a binary ngspice raw file (several may be appended), each {vector name: array}.
+
+    spicelib's RawRead does the reading. It passes over a later plot whose header is cut off, and
+    over a tail too short to hold a header, without a word, so every plot's vectors are held to its
+    announced point count and the plots' bytes to the file's size.
+    """
     path = pathlib.Path(path)
     try:
-        data = path.read_bytes()
+        size = path.stat().st_size
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots, used = [], 0
+        for plot in raw.plots:
+            plots.append(_plot(path, plot))
+            used += sum(len(line.encode(plot.encoding)) + 1 for line in plot.header)
+            used += sum(vector.nbytes for vector in plots[-1].values())
     except OSError as error:
         raise SpiceError(f"{path}: cannot be read ({error.strerror})") from None
-    plots, at = [], 0
-    while at < len(data):
-        plot, at = _plot(path, data, at)
-        plots.append(plot)
+    except KeyError as error:
+        raise SpiceError(f"{path}: garbled (a header lacks {error.args[0]!r})") from None
+    except (SpiceReadException, LookupError, ValueError, UnicodeError, NotImplementedError) as error:
+        reason = (str(error).splitlines() or [type(error).__name__])[0][:100].rstrip(".")
+        if "not enough data" in reason.lower():
+            raise SpiceError(f"{path}: {reason}; the file is cut off") from None
+        raise SpiceError(f"{path}: garbled ({reason})") from None
     if not plots:
-        raise SpiceError(f"{path}: holds no plot")
+        raise SpiceError(f"{path}: header cut off; no whole plot" if size else f"{path}: empty")
+    if used != size:
+        raise SpiceError(f"{path}: its whole plots take {used} of {size} bytes; the file is cut off or garbled")
     return plots
 
 
-def _plot(path, data, at):
-    header, names = {}, []
-    while True:
-        end = data.find(b"\n", at)
-        if end < 0:
-            raise SpiceError(f"{path}: header cut off")
-        key, _, value = data[at:end].decode("latin-1").partition(":")
-        at = end + 1
-        if key == "Binary":
-            break
-        if key == "Values":
-            raise SpiceError(f"{path}: an ascii raw file; the runner writes binary ones")
-        if key == "Variables":
-            for _ in range(_count(path, header, "No. Variables")):
-                end = data.find(b"\n", at)
-                words = data[at:end].decode("latin-1").split()
-                at = end + 1
-                if len(words) < 3:
-                    raise SpiceError(f"{path}: garbled variable line {words}")
-                names.append(words[1])
-            continue
-        header[key.strip()] = value.strip()
-    count, points = _count(path, header, "No. Variables"), _count(path, header, "No. Points")
-    width = 2 if "complex" in header.get("Flags", "") else 1
-    size = points * count * width * 8
-    if at + size > len(data):
-        raise SpiceError(f"{path}: {points} points announced, the file is cut off")
-    values = np.frombuffer(data, dtype="<f8", count=points * count * width, offset=at).reshape(points, count * width)
-    if width == 2:
-        values = values[:, 0::2] + 1j * values[:, 1::2]
-    return {name: values[:, index].copy() for index, name in enumerate(names)}, at + size
-
-
-def _count(path, header, key):
-    try:
-        return int(header[key])
-    except (KeyError, ValueError):
-        raise SpiceError(f"{path}: header lacks {key!r}") from None
+def _plot(path, plot):
+    if plot.raw_type != "binary:":
+        raise SpiceError(f"{path}: an ascii raw file; the runner writes binary ones")
+    vectors = {}
+    for name in plot.get_trace_names():
+        vector = np.asarray(plot.get_trace(name).get_wave())
+        if len(vector) != plot.nPoints:
+            raise SpiceError(f"{path}: {plot.nPoints} points announced, {len(vector)} read in {name}")
+        vectors[name] = vector.copy()
+    return vectors
 
 
 def read_columns(path, width):

@@ -21,7 +21,7 @@ import pandas as pd
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from whittle import kit, spice
+from whittle import kit, spice, template
 
 VMAX = 1.8
 AXES = ("L", "VSB", "VDS", "VGS")
@@ -90,43 +90,14 @@ def _text(value):
 
 
 def deck(device, corner, grid, models=None):
-    """The ngspice deck of one device at one corner; it writes names.txt, and dc{k}.raw and noise{k}.txt for
-    each VSB. The models are the kit's files one by one unless other model lines are given."""
+    """The ngspice deck of one device at one corner (templates/table.sp.j2); it writes names.txt, and
+    dc{k}.raw and noise{k}.txt for each VSB. The models are the kit's files one by one unless other model
+    lines are given."""
     sign = 1 if device.polarity == "n" else -1
-    lengths = grid.lengths_for(device)
-    wf = grid.wf
-    lines = [f"* whittle table: {device.model} at {corner.name} ({corner.process}, {_text(corner.temp)} C), "
-             f"finger width {_text(wf)} um"]
-    lines += kit.model_lines(corner) if models is None else models
-    lines += [f".temp {_text(corner.temp)}", "vg g 0 0", "vd d 0 0", "vb b 0 0", "vin ref 0 dc 0 ac 1"]
-    previous = "ref"
-    # drain and source areas as the layout netlists give a single finger
-    area, perimeter, squares = _text(wf * 0.29), _text(2 * (wf + 0.29)), _text(0.29 / wf)
-    geometry = f"nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} nrd={squares} nrs={squares}"
-    for index, length in enumerate(lengths):
-        lines += [f"vs{index} d d{index} 0",
-                  f"x{index} d{index} g 0 b {device.model} l={_text(length)} w={_text(wf)} {geometry}",
-                  f"h{index} o{index} {previous} vs{index} 1"]
-        previous = f"o{index}"
-    saves = ["v(g)", "v(d)"]
-    for index in range(len(lengths)):
-        saves += [f"i(vs{index})"] + [f"@m.x{index}.m{device.model}[{name}]" for name in OP]
-    vgs = " ".join(_text(sign * value) for value in grid.vgs())
-    vds = " ".join(_text(sign * value) for value in grid.vds())
-    # wrdata of the whole plot costs a tenth of naming its vectors; names.txt gives their order once
-    lines += [".control", "set sqrnoise", "set appendwrite", "set wr_singlescale",
-              f"noise v({previous}) vin lin 1 1 1 1", "set wr_vecnames", "wrdata names.txt all", "unset wr_vecnames",
-              "destroy all"]
-    # a save list would strip the noise plots too, so it stands for each sweep and is deleted after it
-    for k, vsb in enumerate(grid.vsb):
-        lines += [f"alter vb dc = {_text(-sign * vsb)}", "save " + " ".join(saves),
-                  f"dc vg 0 {_text(sign * VMAX)} {_text(sign * grid.vgs_step)} vd 0 {_text(sign * VMAX)} "
-                  f"{_text(sign * grid.vds_step)}",
-                  f"write dc{k}.raw", "destroy all", "delete all",
-                  f"foreach vdv {vds}", "alter vd dc = $vdv", f"foreach vgv {vgs}", "alter vg dc = $vgv",
-                  f"noise v({previous}) vin lin 1 1 1 1", f"wrdata noise{k}.txt all", "destroy all", "end", "end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return template.render("table.sp.j2", device=device, corner=corner, wf=grid.wf, lengths=grid.lengths_for(device),
+                           models=kit.model_lines(corner) if models is None else models, op=OP, sign=sign,
+                           vsbs=grid.vsb, vmax=VMAX, vgs_step=grid.vgs_step, vds_step=grid.vds_step,
+                           vgs=[sign * value for value in grid.vgs()], vds=[sign * value for value in grid.vds()])
 
 
 def build(device, corner, grid, folder, models=None):

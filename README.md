@@ -17,7 +17,8 @@ machine's sign-off command. The plan is the project's architecture (specificatio
 
 Tools the project needs on PATH: ngspice, xschem, magic, netgen, klayout, and the sign-off command
 `signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, matplotlib,
-klayout and pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
+spicelib (ngspice's raw files), jinja2 (the decks and parameter files that whittle writes), klayout and
+pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
 
 ## Sign-off
 
@@ -36,7 +37,7 @@ not.
 | specs/ | the pixel's specification for the sizing (pixel_afe.toml: sensor, operating point, budget shares, wiring) |
 | design/ | afe.json, the sizing's result with its operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner, gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
 | benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |

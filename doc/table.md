@@ -65,6 +65,18 @@ is the value at any frequency.
 The default grid gives 10 lengths x 4 VSB x 37 VDS x 73 VGS = 108,040 rows for a device with
 L = 0.15 um. pfets are simulated with negative voltages and tabled as magnitudes, as nfets are.
 
+The deck is written from whittle/templates/table.sp.j2, which reads as the SPICE deck it becomes,
+with its `.control` block; jinja2 fills in the device, the corner, its model lines and the grid. The
+Pelgrom deck below comes from pelgrom.sp.j2 beside it, and the xschem parameter files that
+`whittle size` writes from params.tcl.j2. A template that names a value its caller did not give stops
+with an error that names the value, never with an empty string in the deck.
+
+ngspice writes each DC sweep as a binary raw file, which spicelib's RawRead reads. RawRead passes over
+a later plot whose header is cut off, and over a tail too short for a header, without an error, so
+the runner holds every plot's vectors to the point count in its header and the plots' bytes to the
+size of the file. A file that fails either check, a garbled header and a missing file each stop the
+run with one line that names the file.
+
 ## Columns
 
 | column | unit | meaning |
