@@ -58,7 +58,11 @@ not.
 
 `benchmarks/table_speed.py` builds nfet_01v8 at tt on the default grid both ways in one run and checks
 that the tables agree. At commit 9edaa85 on this 8-core machine (one ngspice at a time) whittle's one
-deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
+deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0. Back to back on the same machine,
+commit 72c665d (before the decks came from templates and raw files from spicelib) gave 13.7 s, 248.7 s
+and a ratio of 18.2, and commit cdf0c1a gave 12.0 s, 257.8 s and 21.5. Over three such pairs the ratio
+ran from 18.2 to 25.4 before the change and from 20.1 to 21.5 after it, on decks that are the same
+byte for byte (doc/table.md).
 
 ## CI
 
@@ -66,9 +70,11 @@ deck took 10.0 s and the 40 `.lib` starts 221.0 s, a ratio of 22.0.
 sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
 and the jitter bench's own checks, and prints signoff/pending last.
 
-Time budget: 60 minutes on 2 cores. Measured: `.ci/run` counted 2199 s from the tests to the verdict
-in a fresh clone with an empty HOME, held to 2 cores by `taskset -c 0,1` (commit f48e593,
-2026-12-21, with a second CI run on the other six cores at the same time). Of that, `make test` (307
-tests) took 246 s, `make tables` 167 s, the sign-off's spec check 1559 s, most of it in the 120
-mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
-the extracted netlist, and the planted faults 147 s.
+Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
+50. Measured: `.ci/run` counted 2643 s from the tests to the verdict in a fresh clone of commit cdf0c1a
+with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21). Of
+that, `make test` (336 tests) took 229 s, `make tables` 188 s, the sign-off's spec check 1971 s, most
+of it in the 120 mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's
+five corners on the extracted netlist, and the planted faults 158 s. The same benches gave the same
+figures at commit f48e593 with a spec check of 1559 s, so that part of the run varies by a quarter on
+this machine; the margin to 50 minutes is 6 minutes at the slower figure.

@@ -200,3 +200,28 @@ the three Pelgrom netlists. A table run takes 13 to 15 s, most of it in the loop
 and a Pelgrom netlist 20 to 25 s. `benchmarks/table_speed.py` sets this against the way without
 whittle, which is one `.lib` start per length and VSB on the same grid, here for nfet_01v8 at tt. The
 README gives its ratio and the run.
+
+The templates and spicelib's reader left the tables as they were. At commit cdf0c1a the decks of all
+four devices at the five corners, on the default grid and on the tests' small one, the Pelgrom decks
+and both parameter files come out byte for byte as those of commit 72c665d. `make tables` at
+72c665d on the 8-core machine and in the 2-core CI run of cdf0c1a (README) gave the same unzipped
+contents of all 20 tables, pelgrom.csv and pelgrom_geometries.csv (`cmp`).
+
+The benchmark ran in three pairs on the 8-core machine, the code before the change and after it back
+to back, one run at a time:
+
+| pair | code | whittle's one deck (s) | 40 `.lib` starts (s) | ratio |
+|---|---|---|---|---|
+| 1 | 72c665d | 10.6 | 229.2 | 21.6 |
+| 1 | the change before commit | 13.3 | 266.4 | 20.1 |
+| 2 | 72c665d | 11.0 | 279.6 | 25.4 |
+| 2 | the change before commit | 11.7 | 250.3 | 21.5 |
+| 3 | 72c665d | 13.7 | 248.7 | 18.2 |
+| 3 | cdf0c1a | 12.0 | 257.8 | 21.5 |
+
+The first two pairs ran on the change's tree before its last tidying of the templates, whose decks
+are the same byte for byte as cdf0c1a's, and short tests ran on other cores during pair 1. Since
+ngspice runs the same deck on both sides, the spread of up to 22 % between runs is the machine's own.
+Timing the Python side of one table build alone (two builds on each side) gave 0.4 to 0.7 s before
+and after. Rendering the template takes 15 to 22 ms against about 1 ms for the old string joins, and
+reading one 2.9 MB raw file takes about 5 ms with either reader.
