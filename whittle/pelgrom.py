@@ -32,8 +32,12 @@ def geometries(device):
 
 def instances(device, pairs):
     """(name, W, L) of every device of the deck: sides a and b of each pair of each geometry."""
-    return [(f"{side}{number}_{pair}", width, length) for number, (width, length) in enumerate(geometries(device))
+    return [(_name(side, number, pair), width, length) for number, (width, length) in enumerate(geometries(device))
             for pair in range(pairs) for side in "ab"]
+
+
+def _name(side, number, pair):
+    return f"{side}{number}_{pair}"
 
 
 def deck(device, corner, pairs):
@@ -58,7 +62,7 @@ def run(device, corner, pairs, folder):
         for pair in range(pairs):
             curves = []
             for side in "ab":
-                key = f"i(vp{side}{number}_{pair})"
+                key = f"i(vp{_name(side, number, pair)})"
                 if key not in sweep:
                     raise spice.SpiceError(f"{folder / 'pairs.raw'}: no vector {key}")
                 curves.append(extract(vgs, sign * sweep[key], width, length))
