@@ -98,7 +98,7 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
        predicts every MIM with its corner factor. CF is drawn at 12.1 fF, 13.4 fF with the extracted
        coupling.
      - ``tests/test_predict.py::test_mim_at_its_corners``, the pulse bench at ss on the extracted afe
-       (64.4 mV/fC) and the Cf window in doc/csa.md.
+       (66.4 mV/fC) and the Cf window in doc/csa.md.
    * - DR-12
      - medium
      - Tables taken at one reference width mispredict the drain current at another finger width.
@@ -110,7 +110,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - The csa has one network, on the NMOS gate. The PMOS gate is biased from the reference mirror
        through a pseudo-resistor, which sets the current.
      - ``tests/test_review_cases.py`` runs the case deck below. The project's row csa_core_range
-       holds the CSA's power in 40 mismatch samples, and is missed (whittle:miss:core_range).
+       holds the CSA's power in 40 mismatch samples at tt within 9 and 30 uW on the extracted afe, and
+       gates (23.1 to 28.8 uW in the sign-off run, doc/csa.md).
    * - case 2
      - high
      - The jitter bench's noise sources stand for the CSA alone, so the discriminator's own noise is
@@ -127,8 +128,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
        pair for the offset share, which no pair within the CSA's 15 fF load meets (doc/disc.md). The
        trim is not built yet.
      - The project's rows csa_baseline and disc_offset on the offset bench (40 samples at tt, ss and
-       ff), both missed and listed (``whittle:miss:baseline``, ``whittle:miss:disc_offset``), and the
-       trim bench to come.
+       ff). csa_baseline is met (279.7 e- at ss) and gates; disc_offset is missed and listed
+       (``whittle:miss:disc_offset``). The trim bench is to come.
    * - DR-14
      - high
      - Jitter on the extracted afe reaches 81 ps at ss before the disc's load and own noise.
@@ -136,8 +137,8 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
        sizes the disc within the 15 fF the CSA is sized for, predicts the CSA's noise over slope with
        csa_out's wiring from the extraction of csa and disc together, and the disc's own noise over the
        same slope.
-     - The jitter bench at five corners on the extracted afe, which misses the row (426 ps at ss, listed
-       as afe:spec:jitter). Noise over slope falls short by three to four times (case 3).
+     - The jitter bench at five corners on the extracted afe, which misses the row (360.7 ps at ss,
+       listed as afe:spec:jitter). Noise over slope falls short by three to four times (case 3).
    * - DR-15
      - medium
      - trnoise does not repeat under a fixed seed, so a met jitter row would fail CI at random.

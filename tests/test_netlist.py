@@ -21,7 +21,7 @@ def test_netlist_form(name):
     assert "sch_path" not in text and "sym_path" not in text and "/work" not in text
 
 
-@pytest.mark.parametrize("cell, cards", [("csa", 21), ("disc", 10)])
+@pytest.mark.parametrize("cell, cards", [("csa", 23), ("disc", 10)])
 def test_netlist_carries_the_parameter_files_sizes(cell, cards):
     """Every W and L in cells/{cell}.spice is a value of xschem/{cell}.tcl (the layout draws the same file)."""
     values = params.read(f"xschem/{cell}.tcl", cell)

@@ -74,12 +74,16 @@ def test_baseline_spread_of_the_network():
     assert electrons == pytest.approx(245.2, rel=1e-3)
 
 
-def test_current_spread_of_a_mirror():
-    # gm/ID 15 x 8 mV um = 0.12 um, each device 1/sqrt 2 of it on its own area: 0.0072 x (1/2 + 1/8)
-    spread = predict.current_spread(15, 8e-3, 0.0, 2.0, 8.0)
-    assert spread == pytest.approx(math.sqrt(0.0144 / 2 * (0.5 + 0.125)))
-    assert spread == pytest.approx(0.0671, rel=1e-3)
-    assert predict.current_spread(15, 8e-3, 1.5e-3, 2.0, 8.0) > spread
+def test_spread_of_one_device_and_of_a_sum():
+    # gm/ID 15 x 8 mV um = 0.12 um, one device 1/sqrt 2 of it on 2 um2: 0.06; Abeta adds in quadrature
+    assert predict.device_spread(15, 8e-3, 0.0, 2.0) == pytest.approx(0.06)
+    assert predict.device_spread(15, 8e-3, 0.12, 2.0) == pytest.approx(0.06 * math.sqrt(2))
+    # a mirror's two devices on 2 and 8 um2: 0.06 and 0.03 in quadrature, 0.0671
+    mirror = predict.sum_spread([(1.0, 0.06), (1.0, 0.03)])
+    assert mirror == pytest.approx(0.0671, rel=1e-3)
+    # one device that steers three branches of a third each counts once, not three times in quadrature
+    assert predict.sum_spread([(1.0, 0.06)]) == pytest.approx(0.06)
+    assert predict.sum_spread([(1 / 3, 0.06)] * 3) == pytest.approx(0.06 / math.sqrt(3))
 
 
 def test_time_over_threshold_and_power():

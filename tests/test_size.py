@@ -146,12 +146,26 @@ def test_the_reference_mirror_sets_every_branch():
     spec = afe.read_spec(SPEC)
     candidate = afe.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
     flow = afe.currents(spec, candidate)
-    # MND returns one unit, a quarter of the diode's current: iref x 4/3 in four fingers
-    assert flow["reference"] == pytest.approx(spec.iref * 4 / 3)
+    # MND returns one of MNX's ten fingers of a unit, a fortieth of the diode's current: iref x 40/39
+    assert flow["reference"] == pytest.approx(spec.iref * 40 / 39)
     assert flow["unit"] == pytest.approx(flow["reference"] / 4)
     assert flow["core"] == pytest.approx(4 * flow["reference"])
     assert flow["discharge"] == pytest.approx(flow["unit"] / 10)
-    assert flow["supply"] == pytest.approx(flow["reference"] * (1 + 3 / 4 + 4))
+    assert flow["supply"] == pytest.approx(flow["reference"] * (1 + 3 / 4 + 4 + 1 / 40))
+
+
+def test_the_reference_diode_weighs_on_every_branch_it_mirrors():
+    spec = afe.read_spec(SPEC)
+    candidate = afe.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
+    weights = afe.spread_weights(afe.currents(spec, candidate), candidate)
+    # supply 5.775 units of the diode's current; the loop returns 1/39 of any change in MPX or MND
+    share = 0.25 / 5.775
+    assert weights["MPREF"][0] == pytest.approx(1 / 39 + share * (3 + 0.1 + 16))
+    assert weights["MPREF"][0] == pytest.approx(0.8525, rel=1e-3)
+    assert weights["MP1"] == pytest.approx((share * 16, 1.0))
+    assert weights["MPA"] == pytest.approx((2 * share, 0.0))
+    assert weights["MND"] == pytest.approx((1 / 39, 1 / 39))
+    assert weights["MPREF"][1] == pytest.approx(1 + 1 / 39)
 
 
 def test_the_nearest_size_to_a_share_out_of_reach_in_both_orders():
@@ -269,3 +283,26 @@ def test_predicted_gm_of_the_nmos_input_against_a_direct_op(tmp_path, corner):
     gm, current = operating_point(tmp_path, corner)
     assert current > 0
     assert gm == pytest.approx(predicted, rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_predicted_core_current_against_a_direct_op(tmp_path, corner):
+    """MP1 copies the reference diode at its own VDS; the core current that the sizing predicts from the
+    tables' two points against the .op, tight enough to tell it from a copy of one (8 to 12 % more)."""
+    design = json.loads((ROOT / "design" / "afe.json").read_text())
+    predicted = design["predictions"][corner]["core_ua"] * 1e-6
+    _, current = operating_point(tmp_path, corner)
+    assert current == pytest.approx(predicted, rel=0.05)
+    assert design["predictions"][corner]["core_copy"] < 0.96
+
+
+def test_a_finger_current_read_back_at_its_own_gate(sizing_tables):
+    bias = afe.load_tables(sizing_tables, {"tt": None})["tt"][afe.PMOS]
+    point = bias.point(0.5, 0.3, 0.0, 0.3e-6)
+    assert bias.current(0.5, 0.3, 0.0, point["VGS"]) == pytest.approx(0.3e-6, rel=1e-3)
+    gate = bias.diode(0.5, 0.3e-6)
+    assert bias.point(0.5, gate, 0.0, 0.3e-6)["VGS"] == pytest.approx(gate, abs=2e-3)
+    # the same gate at a lower VDS carries less: the copy that MP1 makes under its cascode
+    assert bias.current(0.5, 0.3, 0.0, gate) < 0.3e-6
+    with pytest.raises(afe.SizeError, match="outside the table"):
+        bias.current(0.5, 0.3, 0.0, 2.5)

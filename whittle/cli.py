@@ -15,12 +15,12 @@ import time
 
 import pandas as pd
 
-from whittle import jitter, kit, pelgrom, plots, spice, table, template
+from whittle import jitter, kit, pelgrom, plots, predictions, spice, table, template
 from whittle.size import afe, disc
 
 DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError,
-            jitter.JitterError, template.TemplateError)
+            jitter.JitterError, template.TemplateError, predictions.PredictionError)
 BLOCKS = ("afe",)
 
 
@@ -57,6 +57,12 @@ def parser():
     checks.add_argument("--run", default=jitter.RUN, type=pathlib.Path, help="the sign-off run's folder")
     checks.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
     checks.add_argument("--pending", default=jitter.PENDING, type=pathlib.Path, help="the list of open items")
+    held = commands.add_parser("predictions", help="the sizing's predictions against a sign-off run")
+    held.add_argument("--run", default=predictions.RUN, type=pathlib.Path, help="the sign-off run's folder")
+    held.add_argument("--design", default=predictions.DESIGN, type=pathlib.Path, help="the sized design file")
+    held.add_argument("--spec", default=predictions.SPEC, type=pathlib.Path, help="the block's specification")
+    held.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
+    held.add_argument("--pending", default=predictions.PENDING, type=pathlib.Path, help="the list of open items")
     return top
 
 
@@ -67,6 +73,8 @@ def main(argv=None):
             return run_size(arguments)
         if arguments.command == "jitter":
             return run_jitter(arguments)
+        if arguments.command == "predictions":
+            return run_predictions(arguments)
         return run_table(arguments)
     except (UsageError, *PROBLEMS) as error:
         print(f"whittle: {error}", file=sys.stderr)
@@ -226,7 +234,16 @@ def run_size(arguments):
 
 def run_jitter(arguments):
     """Print each check at each corner; status 1 where a check and the pending list disagree."""
-    lines, agree = jitter.report(arguments.run, arguments.limits, arguments.pending)
+    return _print_checks(*jitter.report(arguments.run, arguments.limits, arguments.pending))
+
+
+def run_predictions(arguments):
+    """Print each prediction against the extraction; status 1 where a check and the pending list disagree."""
+    return _print_checks(*predictions.report(arguments.run, arguments.design, arguments.pending, arguments.limits,
+                                             arguments.spec))
+
+
+def _print_checks(lines, agree):
     for line in lines:
         print(line)
     return 0 if agree else 1

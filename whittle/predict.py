@@ -98,11 +98,16 @@ def baseline_spread(avt_pair, area_pair, avt_mirror, area_mirror, gm_mirror, gm_
     return volts / (sensitivity_v_c * Q)
 
 
-def current_spread(gm_id, avt, abeta, area_reference, area_output):
-    """Relative sigma of a mirror's output current. AVT and Abeta are a pair's difference constants, so
-    each device carries 1/sqrt 2 of them on its own area."""
-    areas = 1 / area_reference + 1 / area_output
-    return math.sqrt(((gm_id * avt)**2 + abeta**2) / 2 * areas)
+def device_spread(gm_id, avt, abeta, area):
+    """Relative sigma of one device's current against a twin without error. AVT and Abeta are a pair's
+    difference constants, so each device carries 1/sqrt 2 of them on its own area."""
+    return math.sqrt(((gm_id * avt)**2 + abeta**2) / 2 / area)
+
+
+def sum_spread(terms):
+    """Relative sigma of a sum of currents from (weight, relative sigma) of each device. A weight is the
+    share of the sum that moves with that device's own error, so one device may steer many branches."""
+    return math.sqrt(sum((weight * sigma)**2 for weight, sigma in terms))
 
 
 def time_over_threshold(charge, threshold, discharge, tau):

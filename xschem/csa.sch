@@ -30,6 +30,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 130 160 0 0 {name=MPK3 W="tcleval($csa(mpk_w))" L
 C {sky130_fd_pr/pfet_01v8.sym} -230 160 0 1 {name=MPK4 W="tcleval($csa(mpk_w))" L="tcleval($csa(mpk_l))" nf="tcleval($csa(mpk_nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -50 -760 3 0 {name=CF W="tcleval($csa(cf_w))" L="tcleval($csa(cf_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -480 3 0 {name=CC W="tcleval($csa(cc_w))" L="tcleval($csa(cc_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -960 -420 0 0 {name=CP W="tcleval($csa(cp_w))" L="tcleval($csa(cp_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -960 -320 0 0 {name=CN W="tcleval($csa(cn_w))" L="tcleval($csa(cn_l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/iopin.sym} -1780 -600 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1780 -180 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -580 -120 0 1 {name=p3 lab=in}
@@ -37,7 +39,7 @@ C {devices/opin.sym} 460 -300 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -1780 -440 0 1 {name=p5 lab=iref}
 C {devices/ipin.sym} -580 280 0 0 {name=p6 lab=vbl}
 C {devices/lab_pin.sym} -1580 -320 0 1 {name=l1 lab=vgr}
-C {devices/lab_pin.sym} -1580 -260 0 1 {name=l2 lab=vcn}
+C {devices/lab_pin.sym} -1580 -260 0 1 {name=l2 lab=kx}
 C {devices/lab_pin.sym} -1320 -320 0 1 {name=l3 lab=vcn}
 C {devices/lab_pin.sym} -1140 -440 0 0 {name=l4 lab=vcp}
 C {devices/lab_pin.sym} -880 -500 0 0 {name=l5 lab=iref}
@@ -169,3 +171,7 @@ N -250 340 -50 340 {}
 N -50 340 150 340 {}
 N -50 340 -50 370 {}
 N -50 430 -50 470 {}
+C {devices/lab_pin.sym} -960 -450 1 0 {name=l32 lab=vcp}
+C {devices/lab_pin.sym} -960 -390 3 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} -960 -350 1 0 {name=l34 lab=vcn}
+C {devices/lab_pin.sym} -960 -290 3 0 {name=l35 lab=vss}

@@ -2,7 +2,8 @@
 
 The devices and nets are those of xschem/csa.sch; LVS holds the two equal. nfets in one row below a
 channel of met1 tracks, pfets above it in two nwells: vdd for most, iref for the pseudo-resistor pair
-(MPR, MPD), whose bulk is their source. The two MIMs (CC, CF) lie in a row above the pfets.
+(MPR, MPD), whose bulk is their source. The MIMs (CC, CF and the cascode bias's CN and CP) lie in a row
+above the pfets.
 """
 
 from __future__ import annotations
@@ -25,7 +26,7 @@ DEVICES = [
     ("MNX", "nfet", "mnx", "mnx_nf", "kx", "kx", "vss", "vss"),
     ("MNCN", "nfet", "mncn", None, "vcn", "vcn", "vss", "vss"),
     ("MNB", "nfet", "mnb", None, "vcp", "vcn", "vss", "vss"),
-    ("MND", "nfet", "mnd", None, "vgr", "vcn", "vss", "vss"),
+    ("MND", "nfet", "mnd", None, "vgr", "kx", "vss", "vss"),
     ("MPK4", "pfet", "mpk", "mpk_nf", "in", "km", "vdd", "vdd"),
     ("MPK3", "pfet", "mpk", "mpk_nf", "km", "km", "vdd", "vdd"),
     ("MPX", "pfet", "mpx", None, "kx", "iref", "vdd", "vdd"),
@@ -38,7 +39,7 @@ DEVICES = [
     ("MPR", "pfet_lvt", "mpr", None, "inp", "vgr", "iref", "iref"),
 ]
 # left to right in the MIM row above the p row
-CAPS = [("CC", "cc", "in", "inp"), ("CF", "cf", "in", "out")]
+CAPS = [("CC", "cc", "in", "inp"), ("CF", "cf", "in", "out"), ("CN", "cn", "vcn", "vss"), ("CP", "cp", "vcp", "vdd")]
 # tracks from the n row up. in and out are four tracks apart with bias nets between (their coupling
 # adds to CF); km, which follows out inside the Krummenacher network, is kept away from in and out.
 ORDER = ["vss", "kt", "n1", "vcn", "out", "kx", "vcp", "vbl", "in", "inp", "vgr", "km", "p1", "iref", "vdd"]

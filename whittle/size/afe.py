@@ -28,6 +28,7 @@ GRID_UM = 0.005  # the layout's grid
 # bias points of the table lookups
 VDS_INPUT = 0.4  # MN1's drain, one cascode VGS under vcn (0.14 to 0.21 V in the committed csa's .op)
 VDS_PMOS_INPUT = 0.3  # MP1 keeps about 0.26 V under its cascode (doc/csa.md)
+DIODE_GUESS_V = 0.6  # first VDS of the reference diode, which settles at its own VGS
 VDS_CASCODE = 0.5  # the cascodes hold most of the swing about the 0.6 V baseline
 VDS_NETWORK = 0.6  # the network's devices hold about a third of the rail each
 VSB_NETWORK = 0.2  # the pair's tail sits about 0.2 V up with vbl at 0.6 V
@@ -35,29 +36,33 @@ VSB_NETWORK = 0.2  # the pair's tail sits about 0.2 V up with vbl at 0.6 V
 # rules of thumb
 CASCODE_L = 0.35  # short cascodes keep the output's drain capacitance small
 CASCODE_GM_ID = {"n": 20, "p": 12}  # few fingers on the output against a VGS that keeps the inputs out of triode
-MND_RATIO = 1.0  # MND's current over MNCN's: equal devices
-BIAS_GM_ID = 5  # MND and MNCN in strong inversion at 0.42 um wide
+BIAS_GM_ID = 5  # MNCN and MNB in strong inversion at 0.42 um wide
+LEVEL_SLACK = 1.25  # MP1 copies the diode short by up to a fifth: levels this far over the share may hold it
+RANGE_SIGMAS = 3  # every one of 40 mismatch samples inside the range: 5 % of draws put one past 3 sigma
 SWING_V = 1.05  # 10 fC stays under this swing with the low capacitor corner (DR-11)
 MISMATCH_CORNERS = ("tt", "ss", "ff")  # the corners of the threshold row, which the baseline share serves
 
-# Devices the search does not size. MND returns MNCN's current into the reference diode, a positive
-# loop whose gain MND_RATIO / reference fingers multiplies the mismatch of MPA and MND into the core
-# current. MND keeps MNCN's 8 um: at 20 um the kit's ss model has a negative Pclm (DR-17), and the
-# extracted csa at ss settled with 3.2 uA in MND instead of 0.2 uA. The pseudo-resistor MPR and its diode
-# MPD keep the first cut's sizes, as do the cascode bias MPCP and the network's tail MNKT (a unit of MNX).
+# Devices the search does not size. MND returns its current into the reference diode through MPD, a
+# positive loop. MND is one finger of MNX like the network's tail MNKT, so the loop's gain is one over the
+# reference fingers times MNX's, near 0.02. A unit of MNCN, as before, made it 1/N and put MPA's mismatch
+# into every branch (doc/csa.md). The pseudo-resistor MPR and its diode MPD keep the first cut's sizes,
+# as do the cascode bias MPCP.
 BIAS_W = 0.42
 DISCHARGE_L = 4.0
+# CN and CP hold the cascode gates vcn and vcp to their rails, so their bias devices' noise stays off
+# csa_out: 187 e- at ss without, 177 e- with 300 fF each, 174 e- with 1 pF (doc/csa.md).
+DECOUPLING = 300e-15
 FIXED = {
-    "mpr": (0.42, 10.0), "mpd": (8.0, 0.5, 2), "mnd": (0.42, 8.0), "mncn": (0.42, 8.0), "mnb": (0.42, 8.0),
-    "mpcp": (0.42, 4.0), "mnkt": (BIAS_W, DISCHARGE_L),
+    "mpr": (0.42, 10.0), "mpd": (8.0, 0.5, 2), "mnd": (BIAS_W, DISCHARGE_L), "mncn": (0.42, 8.0),
+    "mnb": (0.42, 8.0), "mpcp": (0.42, 4.0), "mnkt": (BIAS_W, DISCHARGE_L),
 }
 
 # the search grid
 INPUT_LENGTHS = (0.15, 0.18)  # short for gm per capacitance; flicker stays a tenth of the noise
 INPUT_GM_ID = (15, 18, 21, 24)  # moderate inversion: gm per current and per capacitance both hold up
 PMOS_LENGTHS = (0.5, 0.7, 1.0)  # long enough for the reference mirror to match
-REFERENCE_FINGERS = range(2, 11)  # two or more keep the reference loop's gain at a half or less
-PMOS_FINGERS = range(4, 33)
+REFERENCE_FINGERS = range(2, 11)
+PMOS_FINGERS = range(4, 41)
 COUPLINGS = (3, 4)  # CC over MP1's gate load: MP1 keeps 75 to 80 % of its gm
 FEEDBACK_STEPS = (1.0, 1.1, 1.2, 1.3)  # Cf from its least value up: less noise, less gain
 NETWORK = ((1, 1.0), (2, 1.0), (2, 2.0), (4, 2.0), (4, 4.0), (8, 4.0))  # (fingers, L) of pair and mirror
@@ -95,6 +100,7 @@ class Spec:
     disc_jitter_share: float
     disc_power_share: float
     out_of_reach: tuple = ()
+    core_range: tuple = ()  # (least, greatest) supply power of any mismatch sample at tt, W
 
 
 def read_spec(path):
@@ -131,7 +137,10 @@ def read_spec(path):
     known = SHARE_NAMES + DISC_SHARE_NAMES
     if not isinstance(reach, list) or not all(name in known for name in reach):
         raise SizeError(f"{path}: field shares.out_of_reach = {reach!r} must list share names of {', '.join(known)}")
-    return dataclasses.replace(spec, out_of_reach=tuple(reach))
+    core_range = (number("shares", "core_range_low_uw") * 1e-6, number("shares", "core_range_high_uw") * 1e-6)
+    if core_range[0] >= core_range[1]:
+        raise SizeError(f"{path}: field shares.core_range_low_uw must lie under shares.core_range_high_uw")
+    return dataclasses.replace(spec, out_of_reach=tuple(reach), core_range=core_range)
 
 
 def read_limits(path):
@@ -215,6 +224,20 @@ class Bias:
                 found[name] = float(np.interp(gate, gates, values))
         return found
 
+    def current(self, length, vds, vsb, gate):
+        """Drain current of one finger at a gate voltage."""
+        gates, columns = self._curves(length, vds, vsb)
+        if not gates[0] <= gate <= gates[-1]:
+            raise SizeError(f"{self.data.path}: VGS = {gate:.4g} V is outside the table at L = {length} um")
+        return float(np.exp(np.interp(gate, gates, np.log(columns["ID"]))))
+
+    def diode(self, length, current):
+        """VGS of one finger of a diode (VDS = VGS) carrying current; two passes settle it within a mV."""
+        gate = DIODE_GUESS_V
+        for _ in range(2):
+            gate = self.point(length, gate, 0.0, current)["VGS"]
+        return gate
+
     def gm_id_density(self, length, vds, vsb, gm_id):
         try:
             return float(self.data.look_up("ID_W", L=length, VDS=vds, VSB=vsb, GM_ID=gm_id))
@@ -251,20 +274,50 @@ class Candidate:
     cc: float
 
 
-def currents(spec, candidate):
-    """Branch currents (A). MPA, MPX and MP1's fingers copy the reference diode's; MNCN and MNB carry
-    MPA's unit, and MND MND_RATIO of it, which flows back into the diode beside iref."""
-    loop = MND_RATIO / candidate.reference_fingers
+def currents(spec, candidate, copy=1.0):
+    """Branch currents (A). MPA, MPX and MP1's fingers copy the reference diode's, MP1's at copy times
+    the diode's finger current, and MNCN and MNB carry MPA's unit. MNX's fingers share MPX's unit, and MNKT
+    and MND are one such finger each: MNKT feeds the network (the discharge), MND draws its current through
+    MPD out of the diode's node beside iref."""
+    loop = 1 / (candidate.reference_fingers * candidate.discharge_fingers)
     reference = spec.iref / (1 - loop)
     unit = reference / candidate.reference_fingers
-    return {"reference": reference, "unit": unit, "core": unit * candidate.pmos_fingers,
-            "discharge": unit / candidate.discharge_fingers, "loop": loop,
-            "supply": reference + 3 * unit + unit * candidate.pmos_fingers}
+    discharge = unit / candidate.discharge_fingers
+    core = unit * candidate.pmos_fingers * copy
+    return {"reference": reference, "unit": unit, "core": core, "discharge": discharge, "loop": loop,
+            "supply": reference + 3 * unit + core + discharge}
+
+
+def spread_weights(flow, candidate):
+    """{device: (weight in the supply, weight in the core current)} of each device's own current error.
+
+    MPREF's error moves every branch it mirrors at once, so it counts once with their summed weight, and
+    the loop through MND moves every branch with the reference's current. MPA steers MNCN and MNB, MNX
+    steers MND and MNKT, and the others steer their own branch alone."""
+    returned = flow["loop"] / (1 - flow["loop"])
+    share = flow["unit"] / flow["supply"]
+    core = flow["core"] / flow["supply"]
+    fingers = candidate.discharge_fingers
+    return {
+        "MPREF": (returned + share * (3 + 1 / fingers) + core, returned + 1),
+        "MP1": (core, 1.0),
+        "MPA": (2 * share, 0.0),
+        "MPX": (returned + share * (1 + 1 / fingers), returned),
+        "MNX": (returned + share / fingers, returned),
+        "MND": (returned, returned),
+        "MNKT": (share / fingers, 0.0),
+        "MNCN": (share, 0.0),
+        "MNB": (share, 0.0),
+    }
 
 
 def evaluate(spec, candidate, corner, biases, fits):
     """Every predicted figure of the candidate at one corner (kit.Corner), in SI units."""
-    flow = currents(spec, candidate)
+    # MP1 copies the diode at its own, lower VDS
+    unit = currents(spec, candidate)["unit"]
+    gate = biases[PMOS].diode(candidate.pmos_l, unit)
+    copy = biases[PMOS].current(candidate.pmos_l, VDS_PMOS_INPUT, 0.0, gate) / unit
+    flow = currents(spec, candidate, copy)
     core = flow["core"]
     n1 = biases[NMOS].point(candidate.input_l, VDS_INPUT, 0.0, core / candidate.input_fingers)
     p1 = biases[PMOS].point(candidate.pmos_l, VDS_PMOS_INPUT, 0.0, core / candidate.pmos_fingers)
@@ -314,14 +367,22 @@ def evaluate(spec, candidate, corner, biases, fits):
     avt_n, abeta_n = fits[NMOS]
     avt_lvt, _ = fits[LVT]
     gm_id_p = p1["GM"] / p1["ID"]
-    reference_area = candidate.reference_fingers * FINGER_UM * candidate.pmos_l
-    mirror_sigma = predict.current_spread(gm_id_p, avt_p, abeta_p, reference_area,
-                                          candidate.pmos_fingers * FINGER_UM * candidate.pmos_l)
-    unit_sigma = predict.current_spread(gm_id_p, avt_p, abeta_p, reference_area, FINGER_UM * candidate.pmos_l)
-    return_sigma = predict.current_spread(BIAS_GM_ID, avt_n, abeta_n, FIXED["mnd"][0] * FIXED["mnd"][1],
-                                          FIXED["mncn"][0] * FIXED["mncn"][1])
-    loop = flow["loop"] / (1 - flow["loop"]) * math.hypot(unit_sigma, return_sigma)
-    core_sigma = math.hypot(mirror_sigma, loop)
+    tail_finger = biases[NMOS].point(DISCHARGE_L, VDS_NETWORK, 0.0, flow["discharge"] * FINGER_UM / BIAS_W)
+    areas = {"MPREF": candidate.reference_fingers * FINGER_UM * candidate.pmos_l,
+             "MP1": candidate.pmos_fingers * FINGER_UM * candidate.pmos_l, "MPA": FINGER_UM * candidate.pmos_l,
+             "MPX": FINGER_UM * candidate.pmos_l, "MNX": candidate.discharge_fingers * BIAS_W * DISCHARGE_L,
+             "MND": BIAS_W * DISCHARGE_L, "MNKT": BIAS_W * DISCHARGE_L,
+             "MNCN": FIXED["mncn"][0] * FIXED["mncn"][1], "MNB": FIXED["mnb"][0] * FIXED["mnb"][1]}
+    gm_ids = {"MNX": tail_finger["GM"] / tail_finger["ID"], "MND": tail_finger["GM"] / tail_finger["ID"],
+              "MNKT": tail_finger["GM"] / tail_finger["ID"], "MNCN": BIAS_GM_ID, "MNB": BIAS_GM_ID}
+    errors = {}
+    for device, area in areas.items():
+        avt, abeta = (avt_n, abeta_n) if device.startswith("MN") else (avt_p, abeta_p)
+        errors[device] = predict.device_spread(gm_ids.get(device, gm_id_p), avt, abeta, area)
+    weights = spread_weights(flow, candidate)
+    power_sigma = predict.sum_spread([(weights[device][0], errors[device]) for device in areas])
+    core_sigma = predict.sum_spread([(weights[device][1], errors[device]) for device in areas])
+    power = predict.power(spec.vdd, [flow["supply"]])
     baseline = predict.baseline_spread(avt_lvt, candidate.pair[0] * FINGER_UM * candidate.pair[1], avt_p,
                                        candidate.mirror[0] * FINGER_UM * candidate.mirror[1], mirror["GM"], pair["GM"],
                                        sensitivity)
@@ -337,16 +398,19 @@ def evaluate(spec, candidate, corner, biases, fits):
         "csa_jitter_ps": predict.jitter(noise, slope) * 1e12,
         "baseline_e": baseline,
         "core_sigma": core_sigma,
-        "power_sigma": core_sigma * core / flow["supply"],
+        "power_sigma": power_sigma,
+        "csa_power_high_uw": power * (1 + RANGE_SIGMAS * power_sigma) * 1e6,
+        "csa_power_low_uw": power * (1 - RANGE_SIGMAS * power_sigma) * 1e6,
         "tot_10fc_ns": predict.time_over_threshold(spec.tot_charge, spec.threshold, flow["discharge"], tau) * 1e9,
         "swing_10fc_v": spec.tot_charge / cf,
-        "csa_power_uw": predict.power(spec.vdd, [flow["supply"]]) * 1e6,
+        "csa_power_uw": power * 1e6,
         "open_loop_gain": gain,
         "gm_us": gm * 1e6,
         "ctot_ff": ctot * 1e15,
         "cout_ff": cout * 1e15,
         "coupling": coupling,
         "core_ua": core * 1e6,
+        "core_copy": copy,
         "discharge_na": flow["discharge"] * 1e9,
         "points": {"MN1": (n1, candidate.input_fingers), "MP1": (p1, candidate.pmos_fingers),
                    "MN2": (n2, candidate.cascode_n_fingers), "MP2": (p2, candidate.cascode_p_fingers),
@@ -380,7 +444,8 @@ class Share:
         return value / self.bound
 
 
-SHARE_NAMES = ("sensitivity", "enc", "csa_jitter", "baseline", "core_current", "csa_power", "tot_10fc")
+SHARE_NAMES = ("sensitivity", "enc", "csa_jitter", "baseline", "core_current", "core_range_high", "core_range_low",
+               "csa_power", "tot_10fc")
 DISC_SHARE_NAMES = ("disc_offset", "disc_jitter", "disc_input", "disc_power", "disc_delay", "disc_gain",
                     "disc_headroom")
 
@@ -394,6 +459,8 @@ def shares(spec, rows):
         Share("csa_jitter", "csa_jitter_ps", spec.jitter_share * 1e12, "max", "ps"),
         Share("baseline", "baseline_e", spec.baseline_share, "max", "e-", MISMATCH_CORNERS),
         Share("core_current", "power_sigma", spec.core_sigma_share, "max", "sigma/mean", ("tt",)),
+        Share("core_range_high", "csa_power_high_uw", spec.core_range[1] * 1e6, "max", "uW", ("tt",)),
+        Share("core_range_low", "csa_power_low_uw", spec.core_range[0] * 1e6, "min", "uW", ("tt",)),
         Share("csa_power", "csa_power_uw", spec.power_share * 1e6, "max", "uW"),
         Share("tot_10fc", "tot_10fc_ns", rows["tot_10fc"][0] / margin, "max", "ns"),
     ]
@@ -551,14 +618,21 @@ def _key(entry):
     return (round(area, 6), dataclasses.astuple(entry))
 
 
+def _probe(spec, reference_fingers, pmos_fingers, cf):
+    """A candidate of one power level with MNX's most fingers, which the level's unit allows."""
+    fingers = max(_discharge_choices(spec.iref / reference_fingers), default=DISCHARGE_FINGERS[-1])
+    return Candidate(0.18, 1, 1.0, pmos_fingers, reference_fingers, 1, 1, (1, 1.0), (1, 1.0), fingers, cf, 0.0)
+
+
 def _levels(spec):
-    """(reference fingers, MP1 fingers) inside the power share, cheapest first: the supply current
-    depends on these alone, so the first level with a feasible candidate holds the least power."""
+    """(reference fingers, MP1 fingers) near the power share, cheapest first. The supply current depends
+    on these, on MNX's fingers through MND's loop by under 1 %, and on how fully MP1 copies the diode, which
+    is alike for neighbouring levels, so the first level with a feasible candidate holds about the least
+    power."""
     levels = []
     for reference_fingers, pmos_fingers in itertools.product(REFERENCE_FINGERS, PMOS_FINGERS):
-        probe = Candidate(0.18, 1, 1.0, pmos_fingers, reference_fingers, 1, 1, (1, 1.0), (1, 1.0), 1, 0.0, 0.0)
-        supply = currents(spec, probe)["supply"]
-        if spec.vdd * supply <= spec.power_share:
+        supply = currents(spec, _probe(spec, reference_fingers, pmos_fingers, 0.0))["supply"]
+        if spec.vdd * supply <= spec.power_share * LEVEL_SLACK:
             levels.append((round(supply, 15), reference_fingers, pmos_fingers))
     return [level[1:] for level in sorted(levels)]
 
@@ -566,8 +640,7 @@ def _levels(spec):
 def _candidates(spec, biases, cf, level):
     """Every candidate of one power level, with the smallest network and discharge for _settle to raise."""
     reference_fingers, pmos_fingers = level
-    probe = Candidate(0.18, 1, 1.0, pmos_fingers, reference_fingers, 1, 1, (1, 1.0), (1, 1.0), 1, cf, 0.0)
-    flow = currents(spec, probe)
+    flow = currents(spec, _probe(spec, reference_fingers, pmos_fingers, cf))
     choices = _discharge_choices(flow["unit"])
     if not choices:
         return
@@ -620,7 +693,7 @@ def parameters(candidate):
     }
     values.update(FIXED)
     found = snapped(values)
-    for key, capacitance in (("cf", candidate.cf), ("cc", candidate.cc)):
+    for key, capacitance in (("cf", candidate.cf), ("cc", candidate.cc), ("cn", DECOUPLING), ("cp", DECOUPLING)):
         found[f"{key}_w"] = found[f"{key}_l"] = _side(capacitance)
     return found
 
@@ -637,7 +710,7 @@ def snapped(values):
 
 GENERATOR = "whittle size afe (whittle/size/afe.py)"
 ORDER = ["mn1", "mn2", "mp1", "mp2", "mpref", "mpr", "mpd", "mnd", "mpa", "mncn", "mnb", "mpcp", "mpx", "mnx", "mnkt",
-         "mnk", "mpk", "cf", "cc"]
+         "mnk", "mpk", "cf", "cc", "cn", "cp"]
 
 
 def tcl(values, spec_path, array="csa", order=ORDER, notes=()):
@@ -661,7 +734,8 @@ def figures(value):
 def design(spec, candidate, predictions, held, values, disc):
     """design/afe.json's content; disc is the disc's (sizes, currents, predictions, shares)."""
     disc_values, disc_flow, disc_predictions, disc_held = disc
-    flow = currents(spec, candidate)
+    typical = "tt" if "tt" in predictions else next(iter(predictions))
+    flow = currents(spec, candidate, predictions[typical]["core_copy"])
     channel = combined(predictions, disc_predictions)
     return {
         "generator": GENERATOR,

@@ -1,0 +1,177 @@
+"""The sizing's predictions against a sign-off run (whittle/predictions.py), on runs written here."""
+
+import json
+import pathlib
+
+import pytest
+
+from whittle import cli, kit, predictions
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "afe.limits.toml"
+SPEC = ROOT / "specs" / "pixel_afe.toml"
+CASE = ROOT / "tests" / "cases" / "afe_inputs.spice"
+POWERS = (24.0, 25.0, 26.0, 27.0)
+NOISE = {"enc_e": 150.0, "csa_jitter_ps": 90.0}
+SIZES = {"mn1_l": 0.15, "mn1_nf": 2, "mp1_l": 0.5, "mp1_nf": 1}
+
+
+def spread():
+    mean = sum(POWERS) / len(POWERS)
+    return (sum((power - mean)**2 for power in POWERS) / (len(POWERS) - 1))**0.5 / mean
+
+
+@pytest.fixture(scope="module")
+def gm(tmp_path_factory):
+    """MN1's and MP1's gm in the case netlist at each corner, through the check's own operating point."""
+    corners = kit.corners(LIMITS)
+    work = tmp_path_factory.mktemp("op")
+    design = {"cells": {"csa": {"sizes": SIZES}}}
+    operating = predictions._operating(SPEC)
+    return {corner: predictions.operating_point(work / corner, CASE, corners[corner], design, operating)
+            for corner in predictions.CORNERS}
+
+
+def write_run(folder, powers=POWERS, noise_at=None):
+    for number, power in enumerate(powers, 1):
+        path = folder / "spec" / "offset" / f"tt_sample_{number}" / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"Circuit: * offset\nbaseline_e = 1.2e+02\ncsa_power_uw = {power:.9e}\n")
+    for corner in predictions.CORNERS:
+        figures = dict(NOISE, **(noise_at or {}).get(corner, {}))
+        path = folder / "spec" / "noise" / corner / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in figures.items()))
+        pulse = folder / "spec" / "pulse" / corner / "cells.spice"
+        pulse.parent.mkdir(parents=True)
+        pulse.write_text(CASE.read_text())
+    return folder
+
+
+def write_design(path, gm, scale=None):
+    """Predictions equal to the run's figures, each times its factor in scale ({check: factor})."""
+    factor = {"core_current": 1.0, "enc": 1.0, "csa_jitter": 1.0, "gm": 1.0, **(scale or {})}
+    design = {"cells": {"csa": {"sizes": SIZES}}, "predictions": {}, "operating_points": {}}
+    for corner in predictions.CORNERS:
+        design["predictions"][corner] = {"enc_e": NOISE["enc_e"] * factor["enc"],
+                                         "csa_jitter_ps": NOISE["csa_jitter_ps"] * factor["csa_jitter"]}
+        design["operating_points"][corner] = {device: {"gm_us": found[0] * 1e6 * factor["gm"]}
+                                              for device, found in gm[corner].items()}
+    design["predictions"]["tt"]["power_sigma"] = spread() * factor["core_current"]
+    path.write_text(json.dumps(design))
+    return path
+
+
+def pending(folder, *keys):
+    path = folder / "pending"
+    path.write_text("".join(f"{key}  reason\n" for key in keys))
+    return path
+
+
+def report(tmp_path, design, listed=(), run=None):
+    run = run or write_run(tmp_path / "run")
+    return predictions.report(run, design, pending(tmp_path, *listed), LIMITS, SPEC, tmp_path / "work")
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_a_prediction_within_a_quarter_of_the_extraction(ratio, passes):
+    assert predictions.held("enc", "ss", 150 * ratio, 150, "e-").passed is passes
+
+
+def test_a_figure_that_cannot_be_compared_fails():
+    with pytest.raises(predictions.PredictionError, match="cannot be compared"):
+        predictions.held("enc", "ss", 150, 0, "e-")
+
+
+def test_the_input_fingers_are_found_by_model_length_and_nets():
+    netlist = CASE.read_text()
+    assert predictions.fingers(netlist, "sky130_fd_pr__nfet_01v8", 0.15, "in", ("xcsa_n1", "vss")) == ["x0", "x1"]
+    assert predictions.fingers(netlist, "sky130_fd_pr__pfet_01v8", 0.5, "xcsa_inp", ("xcsa_p1", "vdd")) == ["x4"]
+    assert predictions.fingers(netlist, "sky130_fd_pr__nfet_01v8", 0.5, "in", ("xcsa_n1", "vss")) == []
+
+
+def test_the_summed_fingers_against_one_device_of_both(gm, tmp_path):
+    """Two equal fingers carry twice the current and gm of one: the case's MN1 against a netlist with one."""
+    single = tmp_path / "single.spice"
+    single.write_text(CASE.read_text().replace("X1 vss__label1xt1 in__label2xt1 xcsa_n1", "X1 vss__label1xt1 in__label2xt1 vss"))
+    design = {"cells": {"csa": {"sizes": dict(SIZES, mn1_nf=1)}}}
+    with pytest.raises(predictions.PredictionError, match="1 fingers of MN1 found, the design has 2"):
+        predictions.operating_point(tmp_path / "two", single, kit.corners(LIMITS)["tt"],
+                                    {"cells": {"csa": {"sizes": SIZES}}}, predictions._operating(SPEC))
+    alone = predictions.operating_point(tmp_path / "one", single, kit.corners(LIMITS)["tt"], design,
+                                        predictions._operating(SPEC))
+    two = gm["tt"]["MN1"]
+    assert two[2] == 2 and alone["MN1"][2] == 1
+    assert two[0] > 0 and two[1] > 0
+    assert two[0] == pytest.approx(2 * alone["MN1"][0], rel=0.05)
+    assert two[1] == pytest.approx(2 * alone["MN1"][1], rel=0.05)
+
+
+def test_every_check_passes_when_the_predictions_equal_the_run(gm, tmp_path):
+    lines, agree = report(tmp_path, write_design(tmp_path / "afe.json", gm))
+    assert agree, "\n".join(lines)
+    assert sum(line.split()[2] == "pass" for line in lines[1:] if len(line.split()) > 2 and line.split()[1] in
+               predictions.CORNERS) == 1 + 3 + 3 + 6
+
+
+@pytest.mark.parametrize("check", predictions.CHECKS)
+@pytest.mark.parametrize("factor", [1.3, 0.7])
+def test_a_miss_on_either_side_must_be_listed(gm, tmp_path, check, factor):
+    design = write_design(tmp_path / "afe.json", gm, {check: factor})
+    lines, agree = report(tmp_path, design)
+    assert not agree and any(line.startswith(f"{check} fails at") for line in lines)
+    lines, agree = report(tmp_path, design, [f"whittle:predict:{check}"], run=tmp_path / "run")
+    assert agree and f"{check} is open (whittle:predict:{check} on {tmp_path / 'pending'})" in lines
+
+
+def test_a_listed_check_that_holds_must_leave_the_list(gm, tmp_path):
+    lines, agree = report(tmp_path, write_design(tmp_path / "afe.json", gm), ["whittle:predict:enc"])
+    assert not agree and f"enc passes at every corner: take whittle:predict:enc off {tmp_path / 'pending'}" in lines
+
+
+def test_an_unknown_listed_check_fails(gm, tmp_path):
+    with pytest.raises(predictions.PredictionError, match="names no check"):
+        report(tmp_path, write_design(tmp_path / "afe.json", gm), ["whittle:predict:offset_share"])
+
+
+def test_a_missing_noise_figure_fails(gm, tmp_path):
+    run = write_run(tmp_path / "run", noise_at={"ss": {"enc_e": float("nan")}})
+    with pytest.raises(predictions.PredictionError, match="enc_e = nan is not a finite number"):
+        report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
+    (run / "spec" / "noise" / "ss" / "run.log").write_text("csa_jitter_ps = 9.0e+01\n")
+    with pytest.raises(predictions.PredictionError, match="printed no enc_e"):
+        report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
+
+
+def test_too_few_samples_or_a_missing_log_fails(gm, tmp_path):
+    design = write_design(tmp_path / "afe.json", gm)
+    with pytest.raises(predictions.PredictionError, match="fewer than two samples"):
+        report(tmp_path, design, run=write_run(tmp_path / "one", powers=(25.0,)))
+    run = write_run(tmp_path / "run")
+    (run / "spec" / "offset" / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(predictions.PredictionError, match="cannot be read"):
+        report(tmp_path, design, run=run)
+
+
+def test_a_missing_prediction_or_netlist_fails(gm, tmp_path):
+    design = json.loads(write_design(tmp_path / "afe.json", gm).read_text())
+    del design["predictions"]["tt"]["power_sigma"]
+    (tmp_path / "afe.json").write_text(json.dumps(design))
+    with pytest.raises(predictions.PredictionError, match="no predictions.tt.power_sigma"):
+        report(tmp_path, tmp_path / "afe.json")
+    run = write_run(tmp_path / "run2")
+    (run / "spec" / "pulse" / "ff" / "cells.spice").unlink()
+    with pytest.raises(predictions.PredictionError, match="cannot be read"):
+        report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
+
+
+def test_the_command_prints_and_fails_on_disagreement(gm, tmp_path, capsys):
+    run = write_run(tmp_path / "run")
+    design = write_design(tmp_path / "afe.json", gm, {"enc": 0.7})
+    arguments = ["predictions", "--run", str(run), "--design", str(design), "--spec", str(SPEC), "--limits",
+                 str(LIMITS), "--pending", str(pending(tmp_path))]
+    assert cli.main(arguments) == 1
+    assert "enc fails at tt, ss, ff" in capsys.readouterr().out
+    assert cli.main(arguments[:-1] + [str(pending(tmp_path, "whittle:predict:enc"))]) == 0
+    assert cli.main(arguments[:2] + [str(tmp_path / "nowhere")] + arguments[3:]) == 2
+    assert "fewer than two samples" in capsys.readouterr().err

@@ -26,8 +26,9 @@ pytest (`.ci/run` installs them). xschem needs a `~/.xschem` folder.
 mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means everything that failed stands on `signoff/pending`, which CI prints last.
 After it, `python3 -m whittle jitter` holds the jitter bench's figures at each corner to the project's
-own checks (doc/jitter.md). A check that fails must stand on signoff/pending, and one that passes must
-not.
+own checks (doc/jitter.md), and `python3 -m whittle predictions` holds the sizing's predictions of gm,
+ENC, the CSA's noise over slope and the core current's spread to the extracted afe (doc/csa.md). A
+check that fails must stand on signoff/pending, and one that passes must not.
 
 ## Layout of the repository
 
@@ -37,7 +38,7 @@ not.
 | specs/ | the pixel's specification for the sizing (pixel_afe.toml: sensor, operating point, budget shares, wiring) |
 | design/ | afe.json, the sizing's result with its operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), the predictions against a sign-off run (predictions), the run logs' reader and the checks' agreement with the open items (runlog), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
 | benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
@@ -52,6 +53,7 @@ not.
     make layout      # build/gds/{csa,disc,afe}.gds from the committed parameters
     make signoff     # the sign-off alone
     python3 -m whittle jitter    # the jitter bench's own checks on the last sign-off run (doc/jitter.md)
+    python3 -m whittle predictions   # the sizing's predictions against the last sign-off run (doc/csa.md)
     python3 -m whittle table --help          # the table command's options (doc/table.md)
     python3 -m whittle size afe --spec specs/pixel_afe.toml   # the sizing and its table of rows and shares (doc/csa.md, doc/disc.md)
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
@@ -67,8 +69,8 @@ byte for byte (doc/table.md).
 ## CI
 
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
-sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass)
-and the jitter bench's own checks, and prints signoff/pending last.
+sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass),
+the jitter bench's own checks and the predictions' checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
 50. Measured: `.ci/run` counted 2643 s from the tests to the verdict in a fresh clone of commit cdf0c1a

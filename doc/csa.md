@@ -22,8 +22,8 @@ their rail by wire in the bias section and to a port label elsewhere.
 |---|---|---|
 | core | MN1, MN2 (nfet, cascode), MP1, MP2 (pfet, cascode) | cascoded inverter; MN1's gate is the input, MP1's gate (inp) is AC-coupled to it through CC |
 | feedback | CF (MIM) | charge-to-voltage gain 1/CF |
-| core current | MPREF (diode, the iref port), MPR (pseudo-resistor), MPD, MND | MP1 mirrors MPREF through MPR (about 100 MOhm), so the core current is set by iref; MPR's gate sits at MPD's Vsg at MND's current, so R tracks the bias |
-| cascode bias | MPA, MNCN, MNB, MPCP | vcn and vcp from the reference |
+| core current | MPREF (diode, the iref port), MPR (pseudo-resistor), MPD, MND | MP1 mirrors MPREF through MPR, so the core current is set by iref; MPR's gate sits at MPD's Vsg at MND's current, so R tracks the bias; MND is one finger of MNX's mirror |
+| cascode bias | MPA, MNCN, MNB, MPCP, CN, CP (MIM) | vcn and vcp from the reference, held to vss and vdd by 300 fF each |
 | Krummenacher network | MNKT (tail), MNK1, MNK2 (lvt pair), MPK3, MPK4 (mirror), MPX, MNX (tail bias) | sets the output's DC level to vbl, discharges CF at constant current (time over threshold), takes sensor leakage |
 
 The output carries no capacitor of its own. The discriminator's input (15 fF expected) and the
@@ -34,6 +34,15 @@ Only one network holds a DC loop on a gate (issue 5, case 1; doc/design_review.r
 biased through MPR, which sets the current, not the level.
 
 Choices that the simulations drove:
+- MND draws MPD's current as one finger of MNX, beside the network's tail MNKT, and not as a copy of
+  MNCN. That current leaves through the diode's node, so it closes a positive loop on the reference. As
+  a unit of MNCN the loop's gain was 1/5 and it carried MPA's mismatch into every branch; now it is
+  about 1/50 (the core current's spread, below).
+- CN and CP on the cascode gates. Without them the bias devices' noise reached csa_out along vcn and
+  vcp, which the extraction also couples to csa_out and inp: ENC 187 e- and noise over slope 122 ps at
+  ss on the extracted afe, 177 e- and 108 ps with 300 fF on each line, 174 e- and 108 ps with 1 pF
+  (scratch runs of the noise bench on the extracted afe of the first sizing of this change, capacitors
+  added to its netlist).
 - Krummenacher network with an NMOS (lvt) pair and a PMOS mirror, not the PMOS pair with an NMOS
   mirror: the kit's nfet shows more channel noise per gm than its pfet, and with the mirror in pfets
   ENC at ss fell from 200 to 179 e- (schematic with lumped parasitics, scratch run). The lvt pair keeps
@@ -86,6 +95,7 @@ Every share carries the specification's margin of 1.3 (architecture, section 3.5
 | csa_jitter | <= 60 ps | the CSA's part of the jitter row, with 15 fF for the discriminator on csa_out |
 | baseline | <= 280 e- sigma at tt, ss and ff | the CSA's part of the untrimmed threshold (400 e-) |
 | core_current | <= 0.05 sigma/mean of the supply power at tt | the reference mirror's share of matching |
+| core_range | 9 to 30 uW at tt, 3 sigma either side of the supply power | the row csa_core_range, every one of 40 samples |
 | csa_power | <= 28 uW | the CSA's part of the 40 uW row (its margin is 1.15) |
 | tot_10fc | <= 230.8 ns | the row's 300 ns over 1.3 |
 
@@ -93,17 +103,21 @@ Every share carries the specification's margin of 1.3 (architecture, section 3.5
 
 The bias tree is built from unit fingers of the reference diode. MPREF has N fingers of 1 um at the
 length of MP1, and MPA and MPX are one such finger each, so every branch current is a ratio of iref
-at every corner. MND (equal to MNCN) returns one unit into the diode beside iref, so the diode carries
-iref N/(N - 1). That return is a positive loop of gain 1/N, which multiplies the mismatch of MPA and
-MND into the core current by 1/(N - 1). The first sizing pass put MND at 20 um to weaken the loop,
-and the extracted csa at ss then settled with 3.2 uA in MND instead of 0.2 uA (the kit's ss model has a
-negative Pclm at that length, DR-17), so MND keeps MNCN's 8 um. iref is 2 uA. With the first cut's
+at every corner. MNX's fingers share MPX's unit, and MNKT and MND are one such finger each. MND's
+current leaves through MPD and the diode's node, so the diode carries iref ND/(ND - 1), with D the
+fingers of MNX. That return is a positive loop of gain 1/(ND), about 1/50. The first cut returned a
+unit of MNCN instead, a loop of gain 1/N that put MPA's mismatch into every branch. A longer MND to
+weaken that loop settled at ss with 3.2 uA instead of 0.2 uA (the kit's ss model has a negative Pclm at
+20 um, DR-17). iref is 2 uA. With the first cut's
 0.7 uA, a reference large enough for the core-current share runs each of its fingers, and so each of
 MP1's, at so little current that the core needs more fingers than the power and jitter shares allow.
 No size kept that share (20.8 % short at best).
 
 MP1 has as many fingers as the core current needs at the reference's current density, and its gm/ID
-follows from the table. CC is three or four times MP1's gate load (with inp's wiring), which keeps 75
+follows from the table. MP1 copies the diode's finger current at its own VDS (0.3 V under its cascode,
+where the diode holds its VGS), and the tables give that copy as 0.93, 0.95 and 0.90 of the diode's at
+tt, ss and ff. The core current and the supply carry it, and tests/test_size.py holds the predicted
+core current within 5 % of the .op of the committed netlist at the three corners. CC is three or four times MP1's gate load (with inp's wiring), which keeps 75
 to 80 % of MP1's gm. MN1 takes a gm/ID of 15 to 24 at L = 0.15 or 0.18 um, and its width follows
 from ID/W. The cascodes sit at L = 0.35 um with a gm/ID of 20 (nfet) and 12 (pfet). The least CF keeps
 10 fC under a 1.05 V swing with the MIM's low corner (DR-11), and the search may raise it by up to
@@ -123,9 +137,10 @@ Each candidate is predicted at every corner with that corner's tables (whittle/p
 | network noise | the four devices' current noise on CF in parallel with the network's gm: S/(4 gm CF) |
 | ENC, jitter | the three noises in quadrature over the step per electron, and over the slope at 0.5 fC |
 | baseline | the pair's and mirror's offsets over the gain per electron |
-| core current | the mirror MP1 to MPREF, and the reference loop above |
+| core current | the supply's sigma/mean from every device that sets a branch, each weighted by the share of the supply that follows its own error (below) |
+| core range | the supply power at tt, 3 sigma either side, held within 9 and 30 uW |
 | time over threshold | (10 fC - 0.5 fC) over the discharge current, plus tau |
-| power | 1.8 V times the diode's, the three units' and the core's currents |
+| power | 1.8 V times the diode's, the three units', the discharge's and the core's currents |
 
 Ctot holds the detector, MN1's gate, CC in series with MP1's gate and inp's wiring, CF, the network's
 drains and in's wiring. Cout holds the discriminator's 15 fF, csa_out's wiring, the cascodes' drains,
@@ -150,7 +165,8 @@ core-current share's area on MP1 (through CC and Ctot) all slow the slope.
 | 3 | the CSA's power share raised to 35 uW (first grid) | 67.8 |
 | 4 | the PMOS input as a plain current source (no CC), all gm from MN1, on the second extraction's wiring | 87.5 |
 | the csa alone | attempt 2 with the wiring of the csa's own extraction (in 39.1 fF, inp 50.3 fF, out 21.9 fF) | 80.4 |
-| the design | the same search with the wiring of the first layout of csa and disc (in 39.6, inp 50.9, out 39.9 fF) | 92.0 |
+| csa and disc | the same search with the wiring of the first layout of csa and disc (in 39.6, inp 50.9, out 39.9 fF) | 92.0 |
+| the design | the same wiring, with the core-current share predicted from every branch and the core range held at 3 sigma (below) | 98.1 |
 
 Attempts 1 to 3 ran on the wiring of the review's study (13.5 fF on in, 17.1 on inp, 15.5 on
 csa_out), and attempt 4 on that of the second extraction (23.5, 36.9 and 19.8 fF); each used the
@@ -158,6 +174,8 @@ search grid of its time. The sized csa is larger than the first cut, so its own 
 more wiring, and each pass of sizing and extraction added some. Moving jitter from the
 discriminator's share cannot close the gap either, since the row keeps its margin only while the two
 shares add in quadrature to 76.9 ps. The miss stands on signoff/pending as whittle:miss:csa_jitter.
+The predictions of the last row omit the network's peaking and the tail's noise, which the extracted
+afe shows (the predictions beside the extracted afe, below).
 
 ## Sizes (xschem/csa.tcl)
 
@@ -165,121 +183,236 @@ The committed sizing (design/afe.json), with its predictions at tt:
 
 | device | W (um, total) | L (um) | fingers | predicted at tt |
 |---|---|---|---|---|
-| MN1 | 26 | 0.15 | 26 | 11.5 uA, gm 247 uS, gm/ID 21.5, Cgg 27.4 fF |
-| MP1 | 23 | 0.5 | 23 | gm 169 uS, gm/ID 14.7, Cgg 57.3 fF |
-| MN2, MP2 | 18, 8 | 0.35 | 18, 8 | cascodes |
-| MPREF | 5 | 0.5 | 5 | 2.5 uA: iref 2 uA and MND's 0.5 uA |
-| MPA, MPX | 1 | 0.5 | 1 | one unit each, 0.5 uA |
-| MNCN, MNB, MND | 0.42 | 8 | 1 | one unit each |
+| MN1 | 27 | 0.15 | 27 | 11.38 uA, gm 245 uS, gm/ID 21.5, Cgg 28.4 fF |
+| MP1 | 36 | 0.5 | 36 | gm 180 uS, gm/ID 15.8, Cgg 85.7 fF, 0.93 of the diode's finger current |
+| MN2, MP2 | 19, 8 | 0.35 | 19, 8 | cascodes |
+| MPREF | 6 | 0.5 | 6 | 2.04 uA: iref 2 uA and MND's 43 nA |
+| MPA, MPX | 1 | 0.5 | 1 | one unit each, 0.34 uA |
+| MNCN, MNB | 0.42 | 8 | 1 | one unit each |
 | MPCP | 0.42 | 4 | 1 | vcp diode |
 | MPR, MPD (pfet lvt, bulk iref) | 0.42, 8 | 10, 0.5 | 1, 2 | pseudo-resistor and its diode |
-| MNX, MNKT | 4.62, 0.42 | 4 | 11, 1 | discharge 45.5 nA, a unit over 11 |
+| MNX, MNKT, MND | 3.36, 0.42, 0.42 | 4 | 8, 1, 1 | discharge 42.6 nA, a unit over 8; MND the same |
 | MNK1, MNK2 (nfet lvt) | 4 | 2 | 4 | the network's pair |
 | MPK3, MPK4 | 4 | 4 | 4 | the network's mirror |
-| CF, CC (MIM) | 2.265, 14.56 square | | | 11.66 and 432.8 fF (whittle/predict.py's MIM at tt) |
+| CF, CC (MIM) | 2.265, 14.195 square | | | 11.66 and 411.6 fF (whittle/predict.py's MIM at tt) |
+| CN, CP (MIM) | 12.095 square | | | 299.9 fF each |
 
-The supply current is 15.5 uA at 1.8 V (27.9 uW predicted), of which the core takes 11.5 uA.
+The supply current is 14.5 uA at 1.8 V (26.1 uW predicted), of which the core takes 11.38 uA.
 
-## Predictions beside simulation
+## The core current's spread
 
-The predictions are design/afe.json's. The schematic figures are `signoff sim signoff/afe.toml
-pulse --schematic --corner C` and `... noise ...` with `--samples 40` for the mismatch rows, on the
-committed netlists. The extracted figures are `signoff run signoff/afe.toml -v`, verdict SIGNOFF
-OPEN. MN1's gm on the schematic is ngspice's .op of cells/csa.spice through the project's runner
-(tests/test_size.py). All runs in this section were made on the design files of commit c6c4491, the
-csa alone with 15 fF for the disc on csa_out, whose sizing carries the wiring of the extraction of
-commit c3fb9d8. The figures with the disc in place follow in the last section.
+### Schematic and extraction spread alike
 
-| figure | share | predicted tt, ss, ff | schematic tt, ss, ff | extracted tt, ss, ff |
-|---|---|---|---|---|
-| MN1 gm (uS) | | 247, 219, 287 | 220, 204, 242 | |
-| sensitivity (mV/fC) | >= 65 | 73.7, 66.9, 81.7 | 103.5, 80.3, 132.6 | 79.4, 64.4, 100.2 |
-| ENC (e-) | <= 154 | 118.9, 139.4, 96.3 | 129.8, 160.8, 105.3 | 151.0, 184.8, 118.9 |
-| csa_jitter (ps) | <= 60 | 65.3, 80.4, 49.1 | 54.1, 57.0, 50.2 | 82.2, 87.8, 76.0 |
-| baseline sigma (e-, 40 samples) | <= 280 | 250, 277, 225 | 162, 209, 126 | 278, 348, 221 |
-| core current, supply power sigma/mean at tt | <= 0.05 | 0.049 | 0.062 | 0.092 |
-| CSA supply power (uW) | <= 28 | 27.9 at every corner | 26.2, 26.5, 25.6 | 26.2, 26.7, 25.3 |
+Until this change the supply power's sigma/mean at tt read 0.062 on the schematic and 0.084 to 0.092 on
+the extracted afe, each from the 40 samples of the offset bench. The two netlists in fact spread alike,
+and a draw of 40 samples scatters by more than the gap between them. The runs below used the design files
+of commit e0f10bf, with an operating point per seed (the offset bench's sources, its hit held low)
+through ngspice with the kit's tt models and MC_MM_SWITCH set, as signoff's runs set them.
 
-Predicted gm lies 12, 7 and 19 % above the .op, most of it the core current (11.5 uA predicted, 10.5
-uA in the .op, where MP1 holds a smaller VDS than MPREF). Predicted ENC lies 8, 13 and 9 % under the
-schematic. Both stay within the 25 % of the specification's own rows, so whittle:predict:gm and
-whittle:predict:enc have left signoff/pending.
-
-The schematic's step is about 25 % above Q/CF (103.5 mV/fC at tt against 83 for CF's 12.1 fF), and
-it rises for about 18 ns after the charge, while the extracted step sits near Q/(CF + 1.26 fF of
-wiring). The cause of the schematic's excess was not found in this work, and the prediction follows
-the extracted figure. Its time over threshold cannot be judged before the discriminator exists.
-
-On the extracted afe the power and the rows' own limits hold. The shares that are missed stand on
-signoff/pending with their figures:
-
-| share | extracted, worst corner | miss |
+| run | schematic (cells/afe.spice) | extracted afe |
 |---|---|---|
-| sensitivity >= 65 mV/fC | 64.4 at ss | whittle:miss:sensitivity_share (the row's 50 holds) |
-| ENC <= 154 e- | 184.8 at ss | whittle:miss:enc_share (the row's 200 holds) |
-| csa_jitter <= 60 ps | 87.8 at ss | whittle:miss:csa_jitter, out of reach (above) |
-| baseline <= 280 e- | 348 at ss | whittle:miss:baseline |
-| core current <= 0.05 | 0.092 at tt | whittle:miss:core_current |
-| every sample's power within 9 to 30 uW (the first cut's row) | 3 of 40 samples above 30 uW at tt, up to 32.4 | whittle:miss:core_range |
+| 1000 seeds, sigma/mean of the supply power | 0.0721 | 0.0728 |
+| seeds 1 to 40 (the sign-off's draw) | 0.0618 | 0.0841 |
+| the 25 draws of 40 among the 1000 seeds | 0.058 to 0.088 | 0.058 to 0.090 |
+| draws of 40 with a sample above 30 uW | 20 of 25 | 16 of 25 |
+| each device's threshold moved 1 mV in turn, summed with the kit's sigma | 0.0736 | 0.0743 |
 
-The baseline share sits at its edge. The layout of commit c3fb9d8, whose CF and CC differ from this
-one's by 0.2 and 1.3 % of their side, gave 213, 266 and 169 e- at tt, ss and ff, and this one gives
-278, 348 and 221 e-. Both moved together at every corner, which the draws of the 40 samples do when
-the extracted devices are numbered anew. The schematic stays near 160 to 210 e-, so the extraction's
-wiring and its fingers drawn one by one add to the spread.
+The last row is a second method without sampling. With MC_MM_SWITCH off, each instance's delvto is
+moved by 1 mV in an .op, and the supply's change times that instance's sigma is summed in quadrature.
+On the extracted afe it splits as MPREF 0.058 (62 % of the variance), MPA 0.041 (31 %) and MP1 0.018
+(6 %). Every other device adds under 1 %, and the schematic gives the same three within 0.001.
 
-The core current misses by more on the extracted netlist than on the schematic (0.092 against
-0.062), and the prediction (0.049) lies under both. A scratch Monte Carlo of the schematic at tt
-(40 samples each) pointed at the mirror: four times the area of MPREF, MPA, MPX and MP1 took the
-spread from 0.061 to 0.034, four times MPA and MPX alone to 0.052, and four times MNCN, MND and MNB
-or MPCP and MP2 left it at 0.059 and 0.061. The same Monte Carlo gives 0.091 on the extracted netlist,
-but the schematic with MP1 and MPREF split into single-finger devices, as the extraction lists them,
-stays at 0.061 and 0.062. Why the extraction adds half again was not found.
+The extraction lists the same devices as the schematic, only finger by finger. MPREF comes out as five
+pfet_01v8 of w = 1 um and l = 0.5 um, MP1 as 23 of them, MPA and MPX as one each, MNCN, MNB and MND as
+one nfet_01v8 of 0.42 by 8 um, and MNX as 11 of 0.42 by 4 um. The kit gives each pfet_01v8 instance its
+own threshold draw of 5.856 mV / sqrt(l w mult) (l and w in um), so five fingers of 1 um spread as one
+device of 5 um. In the same 40 samples the extracted MPREF's fingers drew 7.3 and 9.1 mV against 8.3 mV
+expected, and the schematic's MPREF and MP1 drew 3.76 and 1.69 mV against 3.70 and 1.73 mV.
 
-The wiring that the prediction carries comes from the extraction of commit c3fb9d8 (in 39.1 fF, inp
-50.3 fF, csa_out 21.9 fF, 1.25 fF between in and out). Sized on it, the csa changed only in CF and CC,
-and the extraction of the committed layout holds 39.6, 50.9, 21.9 and 1.26 fF, within 1.2 % of what
-the sizing used. The earlier passes had moved these numbers by up to a third each time.
+The kit's nfet_01v8 differs. Its draw is scaled by (0.008 x 8/l + 0.992)(0.035 x 7/w + 0.965)(0.001 x
+56/(w l) + 0.999), with w the instance's own width. An nf-finger device of the schematic is one
+instance at its total width, and each finger of the extraction is one at its finger's width. That makes
+the extracted threshold spread of MN1 1.67 times the schematic's, of MNX 1.57 times and of the disc's
+MN3 and MN4 1.22 times. None of these sets the supply, since every nfet that carries a mirrored current
+into it is a single finger in both netlists. The disc's offset does depend on MN3 and MN4.
+
+### The prediction
+
+The sizing predicted 0.049 for that design. It took MP1's mirror of MPREF and the reference loop as two
+independent errors and scaled the core's spread by the core's share of the supply (0.74). But a shift of
+MPREF's threshold moves every branch it mirrors in the same direction, and the loop adds a quarter of
+it, so MPREF counts once with a weight of 1.09 in the supply. The units, the diode's own current and the
+core all follow the reference, so nothing is scaled down. MPA's own error reached the supply with a
+weight of 0.315, most of it through the loop.
+
+whittle/size/afe.py now weighs each device's own current error by the share of the supply that follows
+it (spread_weights, predict.sum_spread), with the Pelgrom fit's AVT and Abeta on the device's area and
+its gm/ID from the tables. For the design of e0f10bf the same weights give 0.071, against 0.073 in 1000
+samples. For the committed design they give 0.049.
+
+`python3 -m whittle predictions` (whittle/predictions.py) holds the prediction against the offset bench's
+40 samples at tt in CI's run. A miss by more than 25 % on either side must stand on signoff/pending as
+whittle:predict:core_current. tests/test_predictions.py covers a prediction just inside and just past
+25 % on each side, a missing or garbled sample, and fewer than two samples.
+
+### The sizing and what it cost
+
+Two shares now hold the spread at tt in the search. The core-current share is the supply's sigma/mean
+of 0.05 or less, and the core-range share keeps the supply power 3 sigma either side within 9 and 30 uW.
+The second is the row csa_core_range, which must hold in every one of 40 samples, so it needs 3 sigma. A
+draw of 40 puts one sample past 3 sigma one time in twenty.
+
+The circuit changed twice. MND now draws MPD's current as one finger of MNX, which takes MPA's error
+out of the loop. CN and CP hold vcn and vcp, which gives back the noise that the larger MP1 costs. With
+the reference's sixth finger the unit falls to 0.34 uA, and MP1 needs 36 fingers for the core current.
+On the tables of CI's run, the search's nearest size to the jitter share changes as follows.
+
+| shares held besides the others | size (N, MP1 fingers) | predicted supply at tt | sigma/mean | +3 sigma | csa_jitter at ss |
+|---|---|---|---|---|---|
+| neither | 4, 24 | 26.98 uW | 0.057 | 31.6 uW | 92.5 ps |
+| core range | 4, 22 | 25.27 uW | 0.056 | 29.6 uW | 96.5 ps |
+| core range and core current (the design) | 6, 36 | 26.08 uW | 0.049 | 29.9 uW | 98.1 ps |
+
+On the extracted afe the change cost little, and the decoupling paid for the larger MP1. The columns
+compare CI's run of 72c665d with the sign-off run of this change, both at 40 samples and fixed seeds.
+
+| figure on the extracted afe | 72c665d | this change |
+|---|---|---|
+| CSA supply at tt (pulse.csa_power_uw) | 26.2 uW | 25.6 uW |
+| supply power over 40 samples at tt | 23.3 to 33.5 uW, sigma/mean 0.084 | 23.1 to 28.8 uW, sigma/mean 0.052 |
+| ENC at tt, ss, ff | 147.3, 180.1, 116.8 e- | 144.7, 177.4, 115.1 e- |
+| noise over slope at tt, ss, ff | 96.4, 103.5, 88.2 ps | 95.8, 103.7, 86.4 ps |
+| baseline sigma at tt, ss, ff | 229.8, 286.0, 184.5 e- | 226.8, 279.7, 186.4 e- |
+| channel jitter at ss (jitter.jitter_ps) | 426 ps | 360.7 ps |
+| time over threshold at 10 fC, worst corner | 272.1 ns at sf | 291.5 ns at sf |
+| afe's bounding box | 212.2 x 34.0 um | 196.4 x 33.6 um |
+
+The time over threshold is the cost. The discharge is a unit over MNX's fingers, and the unit fell with
+the sixth finger, from 45.5 to 42.6 nA. The sizing's share holds by prediction (229.9 ns against
+230.8 ns), but hit's width on the extracted afe runs 36 to 62 ns past it (doc/disc.md), and the row's
+300 ns keeps 3 % of margin at sf. The noise over slope at ss is as before within 0.2 ps. The supply's
+sigma/mean of 0.052 misses the 0.05 share by 5 % (predicted 0.049), so csa_core_mismatch stays a
+stretch row and whittle:miss:core_current stays on signoff/pending. csa_core_range and csa_baseline are
+met and gate.
+
+### Other draws
+
+A draw of 40 is a score, so we ran the offset bench on the committed design with two seeds that CI does
+not use.
+
+| run | supply power at tt | sigma/mean |
+|---|---|---|
+| `signoff run signoff/afe.toml` (CI's draw) | 23.06 to 28.78 uW | 0.0525 |
+| `signoff sim signoff/afe.toml offset --corner tt --samples 40 --seed 101` | 22.67 to 28.92 uW | 0.0513 |
+| `signoff sim signoff/afe.toml offset --corner tt --samples 40 --seed 202` | 23.39 to 28.27 uW | 0.0506 |
+
+## Predictions beside the extracted afe
+
+The prediction carries the wiring of the last extraction, so it is held against the extracted afe, the
+design that signoff judges. `python3 -m whittle predictions` runs in CI after the sign-off and compares
+design/afe.json with the run's figures. ENC and the CSA's noise over slope come from the noise bench at
+tt, ss and ff. MN1's and MP1's gm come from an .op of the run's own extracted netlist, in which the check
+finds each device's fingers by model, length and nets and sums their gm. A figure more than 25 % off at
+any corner must stand on signoff/pending as whittle:predict:NAME, and a listed one that holds everywhere
+must leave. The figures are from the sign-off run of this change.
+
+| figure | tt predicted / extracted | ss | ff |
+|---|---|---|---|
+| MN1 gm (uS, 27 fingers found) | 244.8 / 230.3 | 222.2 / 215.0 | 280.0 / 250.5 |
+| MP1 gm (uS, 36 fingers found) | 179.6 / 172.6 | 158.5 / 154.8 | 217.6 / 203.6 |
+| ENC (e-) | 114.9 / 144.7 | 134.7 / 177.4 | 93.2 / 115.1 |
+| noise over slope, csa_jitter (ps) | 81.5 / 95.8 | 98.1 / 103.7 | 62.4 / 86.4 |
+| supply power's sigma/mean, 40 samples | 0.049 / 0.052 | | |
+
+gm now lies 2 to 12 % above the extraction, where it lay 7 to 19 % above before MP1's copy of the diode
+was carried. ENC lies 19 to 24 % under and holds the 25 %. The noise over slope holds at tt and ss and
+misses at ff by 28 %, so whittle:predict:csa_jitter stands on signoff/pending with both numbers.
+
+### What the extraction adds, and what the prediction leaves out
+
+We split the noise of the extracted afe of e0f10bf by device, from ngspice's integrated noise of each
+source (the noise bench with its .noise run asked for a summary, `print all` of the noise2 plot). The
+sum of the parts equals the bench's total at every corner. At ss the output noise divides as follows.
+
+| source | share of the output noise power at ss | in the prediction |
+|---|---|---|
+| the Krummenacher pair and mirror | 42.5 % | yes, as S/(4 gm CF) |
+| MN1 and MP1, thermal and 1/f | 29.2 % | yes |
+| MNKT, the network's tail | 16.4 % | no |
+| the other bias devices (MNB, MNCN, MPA, MPCP, MNX and the reference) | 9.1 % | no |
+| the cascodes MN2 and MP2 | 1.9 % | no |
+| MPR, the disc and the 3483 wiring resistors | 0.8 % | no |
+
+Runs that take one effect of the extraction out at a time, at ss on the same design:
+
+| netlist | gain per electron | ENC | noise over slope |
+|---|---|---|---|
+| extracted afe | 10.42 uV | 180.1 e- | 103.5 ps |
+| its resistors removed, each net's pieces joined | 10.42 uV | 179.8 e- | 102.8 ps |
+| every coupling of in, csa_out and inp to another net moved to vss | 12.55 uV | 168.8 e- | 130.5 ps |
+| schematic | 13.83 uV | 154.2 e- | 59.2 ps |
+| schematic with the prediction's lumped wiring (in, inp, csa_out and in to out) | 11.49 uV | 172.2 e- | 129.9 ps |
+
+The extraction adds little that the prediction does not already carry. Its wiring resistance is 0.3 %
+of the noise power, and its couplings between in, inp and csa_out change ENC by 11 e- at ss. The
+schematic with the prediction's own lumped wiring comes within 4 % of the extracted ENC. The gap lies in
+the prediction's formulas, and the schematic has it too.
+- The network's transimpedance peaks. The mirror's gate km (a pole near 0.5 MHz) and the tail node kt
+  (about 30 fF) make its conductance fall and turn reactive above a few MHz, so its noise band is 3.1 to
+  3.6 times G/(4 CF), and a quarter of MNKT's noise current reaches in.
+- The kit's nfet_01v8 has a flicker slope of f^-0.84 (ef in its model card), which the prediction takes
+  as 1/f from its 1 Hz value. Near 10 MHz that reads MN1's flicker noise about 13 times low in power.
+- The cascode bias lines carried their devices' noise onto csa_out. CN and CP now hold them (the
+  circuit, above), and the prediction omits the rest.
+
+We tried a fuller prediction in a scratch model. It takes the network's tail and mirror-gate nodes with
+a 40/60 split of each channel's charge, integrated against the closed loop from 1 kHz to 10 GHz, and an
+exact flicker band with the kit's slopes. The four groups that it models came within 4 % of the
+extraction together, and it put the ENC of the design of e0f10bf within 1, 6 and 8 % of the extraction
+at tt, ss and ff. It is not in the sizing yet. With it the committed design predicts 170 e- at ss, over
+the 153.8 e- ENC share, so the search would first need that share listed as out of reach, and the sizes
+would change.
 
 ### Cf window at ss and ff (DR-11)
 
-| corner | MIM CF | with 1.25 fF of layout | figure | bound |
+| corner | MIM CF | with 1.55 fF of layout | figure | bound |
 |---|---|---|---|---|
-| ss, cap high (x1.115) | 13.49 fF | 14.75 fF | extracted 64.4 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
-| ff, cap low (x0.89) | 10.77 fF | 12.03 fF | 10 fC swing 0.83 V | < 1.05 V (plan) |
-| any corner, CF doubled (fault) | | | extracted 32.4 to 45.4 mV/fC | < 50 mV/fC |
+| ss, cap high (x1.115) | 13.01 fF | 14.56 fF | extracted 66.4 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
+| ff, cap low (x0.89) | 10.38 fF | 11.93 fF | 10 fC swing 0.84 V | < 1.05 V (plan) |
+| any corner, CF doubled (fault) | | | extracted 33.9 to 47.0 mV/fC | < 50 mV/fC |
 
 ## Signed-off figures (extracted RC netlist of afe)
 
 From `signoff run signoff/afe.toml` on the design files of the commit that brings this text, with the
 disc in afe (doc/disc.md has the run's other figures), verdict SIGNOFF OPEN. DRC (KLayout deck and
-Magic), LVS (21 devices and 6 ports for csa) and PEX (267.6 fF of wiring in csa) pass. The sizing
-carries the wiring of the first layout of csa and disc (39.9 fF on csa_out), and the extraction holds
-39.9 fF on csa_out, 39.7 on in, 51.0 on inp and 1.53 between in and out.
+Magic), LVS (23 devices and 6 ports for csa) and PEX (313.7 fF of wiring in csa) pass. The sizing
+carries the wiring of the first layout of csa and disc (in 39.6, inp 50.9, csa_out 39.9 and 1.55 fF
+between in and out), and the extraction holds 39.2 fF on in, 57.6 on inp, 40.8 on csa_out and 1.6
+between in and out.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pulse.sensitivity_mv_fc | >= 50 | 80.7 | 65.7 | 100.8 | 80.7 | 81.1 |
-| noise.enc_e | <= 200 | 147.3 | 180.1 | 116.8 | 147.2 | 146.9 |
-| csa_power (own row) | <= 28 uW | 26.2 | 26.7 | 25.3 | 25.9 | 26.4 |
-| csa_core_range (own stretch row, 40 samples) | 9 to 30 uW | 23.3 to 33.5 | | | | |
-| csa_baseline (own stretch row, 40 samples) | <= 280 e- sigma | 229.8 | 286.0 | 184.5 | | |
-| csa_core_mismatch (own stretch row) | <= 0.05 | 0.084 | | | | |
-| csa_jitter (own stretch row) | <= 60 ps | 96.4 | 103.5 | 88.2 | 95.0 | 98.8 |
+| pulse.sensitivity_mv_fc | >= 50 | 80.9 | 66.4 | 99.0 | 80.8 | 81.0 |
+| noise.enc_e | <= 200 | 144.7 | 177.4 | 115.1 | 145.1 | 143.9 |
+| csa_power (own row) | <= 28 uW | 25.6 | 26.1 | 24.5 | 25.4 | 25.8 |
+| csa_core_range (own row, 40 samples) | 9 to 30 uW | 23.1 to 28.8 | | | | |
+| csa_baseline (own row, 40 samples) | <= 280 e- sigma | 226.8 | 279.7 | 186.4 | | |
+| csa_core_mismatch (own stretch row) | <= 0.05 | 0.0525 | | | | |
+| noise.csa_jitter_ps (no row) | the share's 60 ps | 95.8 | 103.7 | 86.4 | 94.7 | 97.6 |
 
-The sensitivity share (65 mV/fC) now holds at ss, and whittle:miss:sensitivity_share has left
-signoff/pending. The CSA's jitter rose from 87.8 to 103.5 ps at ss with the disc in place: its input
-and the wiring to it put 39.9 fF on csa_out where the csa alone had 21.9 fF and 15 fF were expected
-for the disc. The first layout of csa and disc ran the join 91 um along the csa's channel (55.3 fF on
-csa_out, 119 ps at ss); the csa is now mirrored in afe so that its out track ends next to the disc.
-Since the jitter bench (doc/jitter.md) judges the channel's jitter row, csa_jitter has no row of its
-own. The noise bench still prints csa_jitter_ps, and the CSA share's miss stays listed as
-whittle:miss:csa_jitter.
+csa_core_range and csa_baseline gate from this change on. whittle:miss:core_range and
+whittle:miss:baseline have left signoff/pending, and whittle:miss:core_current stays with the figure
+above. The CSA's noise over slope carries 40.8 fF on csa_out, where 15 fF were expected for the disc,
+because the disc's input and the wiring to it sit there. The first layout of csa and disc ran the join
+91 um along the csa's channel (55.3 fF on csa_out, 119 ps at ss); the csa is mirrored in afe so that
+its out track ends next to the disc. Since the jitter bench (doc/jitter.md) judges the channel's jitter
+row, csa_jitter has no row of its own. The noise bench still prints csa_jitter_ps, and the CSA share's
+miss stays listed as whittle:miss:csa_jitter.
 
-Planted faults of this cell, from the same run: feedback_cap_doubled gives 33.6 to 47.1 mV/fC
+Planted faults of this cell, from the same run: feedback_cap_doubled gives 33.9 to 47.0 mV/fC
 (sensitivity fails at all five corners); shorted_net fails LVS (csa_out joined to vcn); cut_spacing
 fails DRC (2,470 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt check.
 
-The layout is far wider than the stretch goal. CC (14.6 um square) and the 26 fingers of MN1 and 23 of
-MP1 lie in one row each, and the long bias devices too. Folding them is left to the channel's layout
-issue.
+The layout is far wider than the stretch goal. CC (14.2 um square), CN and CP (12.1 um square each) and
+the 27 fingers of MN1 and 36 of MP1 lie in one row each, and the long bias devices too. Folding them is
+left to the channel's layout issue.

@@ -203,29 +203,33 @@ alone and the pair and load stay near weak inversion at every corner.
 
 From `signoff run signoff/afe.toml` on the design files of the commit that brings this text, verdict
 SIGNOFF OPEN. DRC (KLayout deck and Magic) passes for csa, disc and afe, LVS matches 10 devices and 8
-ports in disc and 31 devices and 10 ports in afe, and PEX puts 136.4 fF of wiring in disc and 405.5 fF
-in afe.
+ports in disc and 33 devices and 10 ports in afe, and PEX puts 136.4 fF of wiring in disc and 451.6 fF
+in afe. The disc is as before; the csa of this commit is described in doc/csa.md.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pulse.power_uw (specification) | <= 40 uW | 30.7 | 31.2 | 29.8 | 30.4 | 30.9 |
-| pulse.tot_10fc_ns (specification) | <= 300 ns | 257.4 | 266.3 | 265.5 | 272.1 | 245.2 |
+| pulse.power_uw (specification) | <= 40 uW | 30.1 | 30.6 | 29.0 | 29.8 | 30.3 |
+| pulse.tot_10fc_ns (specification) | <= 300 ns | 278.0 | 285.9 | 284.4 | 291.5 | 265.6 |
 | disc_power (own row) | <= 6 uW | 4.49 | 4.49 | 4.48 | 4.48 | 4.50 |
-| disc_offset (own stretch row, 40 samples) | <= 280 e- sigma | 357.3 | 438.2 | 287.9 | | |
-| pulse.disc_delay_ns (printed) | | 35.5 | 39.8 | 31.9 | 34.8 | 34.6 |
-| pulse.threshold_mv (printed) | | 35.1 | 30.3 | 41.0 | 35.2 | 34.9 |
-| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 212.2, 34.0 | | | | |
+| disc_offset (own stretch row, 40 samples) | <= 280 e- sigma | 280.1 | 339.5 | 232.7 | | |
+| pulse.disc_delay_ns (printed) | | 35.6 | 39.9 | 32.1 | 34.9 | 34.9 |
+| pulse.threshold_mv (printed) | | 36.1 | 31.3 | 41.7 | 36.2 | 35.9 |
+| afe.width_um, afe.height_um (stretch) | <= 55, <= 30 | 196.4, 33.6 | | | | |
 
 The power and time-over-threshold rows of the specification are met at all five corners and have left
 signoff/pending, as have whittle:cell:disc and whittle:predict:offset. The disc's offset in electrons
-follows the CSA's gain: 4.6 mV sigma on the extracted afe at each of the three corners (4.3 predicted,
-4.0 in the disc alone), over 13.0, 10.6 and 16.2 uV per electron at tt, ss and ff. Its mean is -2.3 mV.
-The miss stands as whittle:miss:disc_offset, out of reach (above).
+follows the CSA's gain: 3.7 mV sigma on the extracted afe at each of the three corners (4.3 predicted,
+4.0 in the disc alone), over 12.7, 10.3 and 15.8 uV per electron at tt, ss and ff. Its mean is -1.7 mV.
+The same disc gave 4.6 mV in the run before the csa's change: the extraction numbers its devices anew
+when the layout changes, so the 40 samples draw anew, and a sigma of 40 samples scatters by about 11 %
+(doc/csa.md has the same for the supply power). The miss stands as whittle:miss:disc_offset, out of
+reach (above).
 
 The disc is two to three times slower than predicted (32 to 40 ns from the threshold's crossing to
-hit, against 12.6 to 14.9 ns). The prediction counts the devices' capacitance on load_vth, but the
+hit, against 12.8 to 15.2 ns). The prediction counts the devices' capacitance on load_vth, but the
 layout adds 23 fF of wiring there and 51 fF on load_in: the mirror load's eight fingers at 4 um and
-the four halves of the pair stretch both rows over 70 um. The hit still follows every crossing, and a
-delay common to both edges leaves the time over threshold as it is. The miss stands as
+the four halves of the pair stretch both rows over 70 um. The hit still follows every crossing. Its
+width at 10 fC runs 36 to 62 ns past the sizing's time over threshold (about 230 ns at every corner),
+which counts neither edge's delay. The miss stands as
 whittle:miss:disc_delay, and the disc's input capacitance, which no bench measures yet, as
 whittle:check:disc_input.

@@ -83,6 +83,20 @@ The jitter row misses at every corner, by a factor of 2.6 at ff and 4.3 at ss. I
 signoff/pending as afe:spec:jitter with its figure. The .ci/run of commit f48e593, with the same bench,
 on a fresh clone printed the same jitter_ps at every corner, to the last digit.
 
+The csa's core-current repair (doc/csa.md) resized the csa and held its cascode bias with CN and CP.
+`signoff run signoff/afe.toml` on the design files of that commit gives, with the same disc:
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| jitter_ps | 294.4 | 360.7 | 248.9 | 281.0 | 360.1 |
+| jitter_calc_ps | 93.8 | 102.9 | 83.1 | 93.0 | 95.6 |
+| slope_mv_ns | 19.96 | 18.12 | 22.12 | 20.21 | 19.59 |
+| disc_delay_ns | 35.6 | 39.9 | 32.1 | 34.9 | 34.9 |
+| csa_band_mhz | 15.8 | 17.8 | 15.8 | 17.8 | 17.8 |
+
+The spread is 3.0 to 3.8 times noise over slope, where it was 3.2 to 4.3 times. The disc still decides
+30 to 40 ns after the crossing, so the row stands on signoff/pending with 360.7 ps at ss.
+
 ## Hand calculation at tt
 
 We take the CSA's output noise from the noise bench, the ENC of 147.3 e- at 12.85 uV per electron,
