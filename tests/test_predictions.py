@@ -14,6 +14,7 @@ CASE = ROOT / "tests" / "cases" / "afe_inputs.spice"
 POWERS = (24.0, 25.0, 26.0, 27.0)
 NOISE = {"enc_e": 150.0, "csa_jitter_ps": 90.0}
 SIZES = {"mn1_l": 0.15, "mn1_nf": 2, "mp1_l": 0.5, "mp1_nf": 1}
+INPUTS = {"MN1": (0.15, 2), "MP1": (0.5, 1)}
 
 
 def spread():
@@ -26,9 +27,8 @@ def gm(tmp_path_factory):
     """MN1's and MP1's gm in the case netlist at each corner, through the check's own operating point."""
     corners = kit.corners(LIMITS)
     work = tmp_path_factory.mktemp("op")
-    design = {"cells": {"csa": {"sizes": SIZES}}}
-    operating = predictions._operating(SPEC)
-    return {corner: predictions.operating_point(work / corner, CASE, corners[corner], design, operating)
+    sources = predictions.bench_sources(SPEC)
+    return {corner: predictions.operating_point(work / corner, CASE, corners[corner], INPUTS, sources)
             for corner in predictions.CORNERS}
 
 
@@ -93,13 +93,12 @@ def test_the_input_fingers_are_found_by_model_length_and_nets():
 def test_the_summed_fingers_against_one_device_of_both(gm, tmp_path):
     """Two equal fingers carry twice the current and gm of one: the case's MN1 against a netlist with one."""
     single = tmp_path / "single.spice"
-    single.write_text(CASE.read_text().replace("X1 vss__label1xt1 in__label2xt1 xcsa_n1", "X1 vss__label1xt1 in__label2xt1 vss"))
-    design = {"cells": {"csa": {"sizes": dict(SIZES, mn1_nf=1)}}}
+    finger = "X1 vss__label1xt1 in__label2xt1 "
+    single.write_text(CASE.read_text().replace(finger + "xcsa_n1", finger + "vss"))
+    tt, sources = kit.corners(LIMITS)["tt"], predictions.bench_sources(SPEC)
     with pytest.raises(predictions.PredictionError, match="1 fingers of MN1 found, the design has 2"):
-        predictions.operating_point(tmp_path / "two", single, kit.corners(LIMITS)["tt"],
-                                    {"cells": {"csa": {"sizes": SIZES}}}, predictions._operating(SPEC))
-    alone = predictions.operating_point(tmp_path / "one", single, kit.corners(LIMITS)["tt"], design,
-                                        predictions._operating(SPEC))
+        predictions.operating_point(tmp_path / "two", single, tt, INPUTS, sources)
+    alone = predictions.operating_point(tmp_path / "one", single, tt, dict(INPUTS, MN1=(0.15, 1)), sources)
     two = gm["tt"]["MN1"]
     assert two[2] == 2 and alone["MN1"][2] == 1
     assert two[0] > 0 and two[1] > 0
@@ -159,6 +158,11 @@ def test_a_missing_prediction_or_netlist_fails(gm, tmp_path):
     (tmp_path / "afe.json").write_text(json.dumps(design))
     with pytest.raises(predictions.PredictionError, match="no predictions.tt.power_sigma"):
         report(tmp_path, tmp_path / "afe.json")
+    design = json.loads(write_design(tmp_path / "afe.json", gm).read_text())
+    del design["cells"]["csa"]["sizes"]["mp1_nf"]
+    (tmp_path / "afe.json").write_text(json.dumps(design))
+    with pytest.raises(predictions.PredictionError, match="no cells.csa.sizes.mp1_nf"):
+        report(tmp_path, tmp_path / "afe.json", run=write_run(tmp_path / "run3"))
     run = write_run(tmp_path / "run2")
     (run / "spec" / "pulse" / "ff" / "cells.spice").unlink()
     with pytest.raises(predictions.PredictionError, match="cannot be read"):

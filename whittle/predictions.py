@@ -92,20 +92,21 @@ def fingers(netlist, model, length, gate, channel):
     return found
 
 
-def operating_point(folder, netlist_path, corner, design, spec):
-    """{device: (gm, current, fingers)} of MN1 and MP1 in the extracted afe at one corner."""
+def operating_point(folder, netlist_path, corner, inputs, sources):
+    """{device: (gm, current, fingers)} of MN1 and MP1 in the extracted afe at one corner; inputs holds
+    each one's (length, fingers) as sized, sources the benches' currents and voltages."""
     netlist_path = pathlib.Path(netlist_path)
     try:
         netlist = netlist_path.read_text()
     except OSError as error:
         raise PredictionError(f"{netlist_path}: cannot be read ({error.strerror})") from None
-    sizes = design["cells"]["csa"]["sizes"]
     names = {}
-    for device, (model, key, gate, channel) in INPUTS.items():
-        names[device] = fingers(netlist, model, sizes[f"{key}_l"], gate, channel)
-        if len(names[device]) != sizes[f"{key}_nf"]:
+    for device, (model, _, gate, channel) in INPUTS.items():
+        length, count = inputs[device]
+        names[device] = fingers(netlist, model, length, gate, channel)
+        if len(names[device]) != count:
             raise PredictionError(f"{netlist_path}: {len(names[device])} fingers of {device} found, "
-                                  f"the design has {sizes[f'{key}_nf']}")
+                                  f"the design has {count}")
     probes = []
     for device, instances in names.items():
         model = INPUTS[device][0]
@@ -116,8 +117,8 @@ def operating_point(folder, netlist_path, corner, design, spec):
         f"* extracted afe operating point at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
         f".include {netlist_path.resolve()}",
         f"Vdd vdd 0 {corner.vdd:g}", f"Vdisc vdd_disc 0 {corner.vdd:g}", "Vss vss 0 0",
-        f"Iref iref 0 {spec['iref']:g}", f"Idisc idisc 0 {spec['idisc']:g}", f"Vbl vbl 0 {spec['vbl']:g}",
-        f"Vth vth 0 {spec['vth']:g}", "Cdet in 0 100f",
+        f"Iref iref 0 {sources['iref']:g}", f"Idisc idisc 0 {sources['idisc']:g}", f"Vbl vbl 0 {sources['vbl']:g}",
+        f"Vth vth 0 {sources['vth']:g}", "Cdet in 0 100f",
         "Xdut vdd vss in csa_out iref vbl vdd_disc vth idisc hit afe",
         ".control", "op", *probes, ".endc", ".end", ""])
     try:
@@ -140,7 +141,10 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
     """The lines to print and whether every check agrees with the pending list."""
     design = read_design(design_path)
     corners = kit.corners(limits)
-    operating = _operating(spec_path)
+    sources = bench_sources(spec_path)
+    inputs = {device: (predicted(design, design_path, "cells", "csa", "sizes", f"{key}_l"),
+                       int(predicted(design, design_path, "cells", "csa", "sizes", f"{key}_nf")))
+              for device, (_, key, _, _) in INPUTS.items()}
     results = []
     spread, samples = power_spread(run)
     results.append(held("core_current", MISMATCH_CORNER,
@@ -158,7 +162,7 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
                             noise["csa_jitter_ps"], "ps"))
         folder = pathlib.Path(work or pathlib.Path(run).parent / "predictions", corner)
         points = operating_point(folder, pathlib.Path(run, "spec", "pulse", corner, "cells.spice"), corners[corner],
-                                 design, operating)
+                                 inputs, sources)
         for device, (gm, _, count) in points.items():
             results.append(held("gm", corner,
                                 predicted(design, design_path, "operating_points", corner, device, "gm_us"), gm * 1e6,
@@ -166,7 +170,7 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
     return runlog.agreement(results, CHECKS, runlog.listed(pending, PREFIX, CHECKS, PredictionError), PREFIX, pending)
 
 
-def _operating(spec_path):
+def bench_sources(spec_path):
     """The benches' sources from the spec file, with the channel at rest."""
     spec = afe.read_spec(spec_path)
     return {"iref": spec.iref, "idisc": spec.idisc, "vbl": spec.vbl, "vth": VTH_AT_REST}
