@@ -66,6 +66,8 @@ def test_a_missing_or_garbled_spec_fails(tmp_path, text, words):
     ("margin", '"1.3"', "shares.margin"),
     ("block", '"disc"', "this command sizes block 'afe'"),
     ("threshold_fc", "3", "must lie under"),
+    ("core_range_low_uw", "30", "shares.core_range_low_uw must lie under shares.core_range_high_uw"),
+    ("core_range_high_uw", "0", "shares.core_range_high_uw = 0 is not a positive number"),
 ])
 def test_a_bad_spec_field_names_itself(tmp_path, key, value, words):
     with pytest.raises(afe.SizeError, match=re.escape(words)):
@@ -82,6 +84,9 @@ def test_a_spec_without_a_field_names_it(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(SPEC.read_text().replace("baseline_e = 280\n", ""))
     with pytest.raises(afe.SizeError, match=r"shares\.baseline_e is missing"):
+        afe.read_spec(path)
+    path.write_text(SPEC.read_text().replace("core_range_high_uw = 30\n", ""))
+    with pytest.raises(afe.SizeError, match=r"shares\.core_range_high_uw is missing"):
         afe.read_spec(path)
 
 
@@ -122,6 +127,13 @@ def test_a_share_counts_only_its_own_corners():
     far = {"enc_e": 100, "sensitivity_mv_fc": 70, "baseline_e": 900}
     near = {"enc_e": 100, "sensitivity_mv_fc": 70, "baseline_e": 100}
     assert afe.worst(SHARES, {"tt": near, "ff": far})["baseline"][0] > 1
+
+
+def test_the_core_range_shares_come_from_the_spec():
+    held = {share.name: share for share in afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml"))}
+    assert (held["core_range_high"].bound, held["core_range_high"].sense) == (pytest.approx(30), "max")
+    assert (held["core_range_low"].bound, held["core_range_low"].sense) == (pytest.approx(9), "min")
+    assert held["core_range_high"].corners == ("tt",)
 
 
 @pytest.mark.parametrize("share", afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml"))

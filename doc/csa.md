@@ -289,11 +289,22 @@ compare CI's run of 72c665d with the sign-off run of this change, both at 40 sam
 
 The time over threshold is the cost. The discharge is a unit over MNX's fingers, and the unit fell with
 the sixth finger, from 45.5 to 42.6 nA. The sizing's share holds by prediction (229.9 ns against
-230.8 ns), but hit's width on the extracted afe runs 36 to 62 ns past it (doc/disc.md), and the row's
-300 ns keeps 3 % of margin at sf. The noise over slope at ss is as before within 0.2 ps. The supply's
-sigma/mean of 0.052 misses the 0.05 share by 5 % (predicted 0.049), so csa_core_mismatch stays a
-stretch row and whittle:miss:core_current stays on signoff/pending. csa_core_range and csa_baseline are
-met and gate.
+230.8 ns), but hit's width on the extracted afe runs 36 to 62 ns past it, and the row's 300 ns keeps 3 %
+of margin at sf. A scratch copy of the pulse bench at sf that also times csa_out's own crossings gives
+263.7 ns for the CSA, against the 229.8 ns predicted, and hit adds 27.8 ns. It rises 16.8 ns after the
+upward crossing and falls 44.5 ns after the downward one, where csa_out falls about six times more
+slowly. The prediction's linear discharge leaves out the pair's tanh as out nears vbl, about 12 ns by a
+hand calculation, and the rest of the CSA's 34 ns was not traced here.
+
+A trial sizing that also held the plan's discharge budget (10 fC over 300 ns with the margin of 1.3,
+43.3 nA) chose 7 fingers of MNX, 35 of MP1 and a CC of 16.27 um, and its extraction gave 253.5 ns at ss
+and 259.1 ns at sf. But the extraction numbers the devices anew, so the 40 samples drew anew, and
+csa_baseline read 319.6 e- at ss, the supply's sigma/mean 0.0625 and the channel's jitter 417.8 ps. We
+kept the design above, whose rows all hold, and leave hit's edges to the disc's timing issue.
+
+The noise over slope at ss is as before within 0.2 ps. The supply's sigma/mean of 0.052 misses the 0.05
+share by 5 % (predicted 0.049), so csa_core_mismatch stays a stretch row and whittle:miss:core_current
+stays on signoff/pending. csa_core_range and csa_baseline are met and gate.
 
 ### Other draws
 
