@@ -36,11 +36,11 @@ def judge(corner, figures):
     held = figures["disc_noise_mv"] > 0 and figures["disc_gain"] >= TRIP_GAIN
     return [
         runlog.Result("static_noise", corner, abs(static - 1) <= STATIC_BOUND,
-               f"{figures['noise_static_mv']:.3f} mV against {figures['noise_ac_mv']:.3f} mV, {static:.3f}"),
+                      f"{figures['noise_static_mv']:.3f} mV against {figures['noise_ac_mv']:.3f} mV, {static:.3f}"),
         runlog.Result("noise_over_slope", corner, abs(spread - 1) <= CALC_BOUND,
-               f"{figures['jitter_ps']:.1f} ps against {figures['jitter_calc_ps']:.1f} ps, {spread:.3f}"),
+                      f"{figures['jitter_ps']:.1f} ps against {figures['jitter_calc_ps']:.1f} ps, {spread:.3f}"),
         runlog.Result("disc_noise", corner, held,
-               f"{figures['disc_noise_mv']:.3f} mV at a gain of {figures['disc_gain']:.0f}"),
+                      f"{figures['disc_noise_mv']:.3f} mV at a gain of {figures['disc_gain']:.0f}"),
     ]
 
 
