@@ -224,6 +224,7 @@ class Bias:
                 found[name] = float(np.interp(gate, gates, values))
         return found
 
+    @functools.lru_cache(maxsize=None)
     def current(self, length, vds, vsb, gate):
         """Drain current of one finger at a gate voltage."""
         gates, columns = self._curves(length, vds, vsb)
@@ -231,6 +232,7 @@ class Bias:
             raise SizeError(f"{self.data.path}: VGS = {gate:.4g} V is outside the table at L = {length} um")
         return float(np.exp(np.interp(gate, gates, np.log(columns["ID"]))))
 
+    @functools.lru_cache(maxsize=None)
     def diode(self, length, current):
         """VGS of one finger of a diode (VDS = VGS) carrying current; two passes settle it within a mV."""
         gate = DIODE_GUESS_V

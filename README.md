@@ -73,10 +73,10 @@ sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the si
 the jitter bench's own checks and the predictions' checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
-50. Measured: `.ci/run` counted 2643 s from the tests to the verdict in a fresh clone of commit cdf0c1a
-with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21). Of
-that, `make test` (336 tests) took 229 s, `make tables` 188 s, the sign-off's spec check 1971 s, most
-of it in the 120 mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's
-five corners on the extracted netlist, and the planted faults 158 s. The same benches gave the same
-figures at commit f48e593 with a spec check of 1559 s, so that part of the run varies by a quarter on
-this machine; the margin to 50 minutes is 6 minutes at the slower figure.
+50. Measured: `.ci/run` counted 2642 s from the tests to the verdict in a fresh clone of commit b38477f
+with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21). Of that, `make test` (365 tests)
+took 400 s, the sign-off's spec check 1642 s, most of it in the 120 mismatch samples of the offset bench
+(40 each at tt, ss and ff) and the jitter bench's five corners on the extracted netlist, and the planted
+faults 185 s. The tables, the sizing, the views, DRC, LVS, extraction and the project's two checks took
+the other 415 s. The spec check has taken 1559 to 1971 s for the same benches on this machine, so at
+the slower figure the margin to 50 minutes is half a minute.

@@ -413,7 +413,9 @@ between in and out.
 
 csa_core_range and csa_baseline gate from this change on. whittle:miss:core_range and
 whittle:miss:baseline have left signoff/pending, and whittle:miss:core_current stays with the figure
-above. The CSA's noise over slope carries 40.8 fF on csa_out, where 15 fF were expected for the disc,
+above. csa_baseline holds at ss with 0.3 e- to spare. The trial sizing above, whose Krummenacher pair and
+mirror are the same size, drew 319.6 e- there, and the sizing predicts 273 e-, so the share has no
+margin against a new draw of the layout. The CSA's noise over slope carries 40.8 fF on csa_out, where 15 fF were expected for the disc,
 because the disc's input and the wiring to it sit there. The first layout of csa and disc ran the join
 91 um along the csa's channel (55.3 fF on csa_out, 119 ps at ss); the csa is mirrored in afe so that
 its out track ends next to the disc. Since the jitter bench (doc/jitter.md) judges the channel's jitter
