@@ -386,11 +386,17 @@ would change.
 
 ### Cf window at ss and ff (DR-11)
 
-| corner | MIM CF | with 1.55 fF of layout | figure | bound |
-|---|---|---|---|---|
-| ss, cap high (x1.115) | 13.01 fF | 14.56 fF | extracted 66.4 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
-| ff, cap low (x0.89) | 10.38 fF | 11.93 fF | 10 fC swing 0.84 V | < 1.05 V (plan) |
-| any corner, CF doubled (fault) | | | extracted 33.9 to 47.0 mV/fC | < 50 mV/fC |
+| corner | CF, the kit's | CF, whittle/predict.py | with 1.55 fF of layout (the kit's) | figure | bound |
+|---|---|---|---|---|---|
+| ss, cap high | 14.05 fF | 13.01 fF (x1.115) | 15.60 fF | extracted 66.4 mV/fC | >= 65 mV/fC (share), >= 50 (specification) |
+| ff, cap low | 9.58 fF | 10.38 fF (x0.89) | 11.13 fF | 10 fC swing 0.90 V | < 1.05 V (plan) |
+| any corner, CF doubled (fault) | | | | extracted 33.9 to 47.0 mV/fC | < 50 mV/fC |
+
+The kit's column is an .ac of one MIM of CF's 2.265 um side through the kit's models at each corner
+(scratch runs). whittle/predict.py scales the MIM's area term alone at the capacitor corners, while the
+kit also moves the plate's edge (sw_cap_mim_dw, 0.15 um typical, 0.245 um high and 0.055 um low). On a
+side as short as CF's that adds 8 % at either corner. Both figures of the window still hold, and the
+sizing's miss stands on signoff/pending as whittle:size:mim_corners.
 
 ## Signed-off figures (extracted RC netlist of afe)
 
