@@ -95,8 +95,9 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
      - high
      - A Cf of 17.6 fF or more fails the sensitivity row at ss, where the kit's MIM is 11.5 % high.
      - ``whittle size afe`` takes the least CF that keeps 10 fC under 1.05 V at the low MIM corner and
-       predicts every MIM with its corner factor. CF is drawn at 12.1 fF, 13.4 fF with the extracted
-       coupling.
+       predicts every MIM with its corner factor. CF is drawn at 11.7 fF, 13.2 fF with the extracted
+       coupling. The factor scales the MIM's area alone, while the kit also moves its edge, so CF reads
+       14.05 fF at ss and 9.58 fF at ff against 13.01 and 10.38 predicted (whittle:size:mim_corners).
      - ``tests/test_predict.py::test_mim_at_its_corners``, the pulse bench at ss on the extracted afe
        (66.4 mV/fC) and the Cf window in doc/csa.md.
    * - DR-12
