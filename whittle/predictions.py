@@ -44,9 +44,7 @@ def held(check, corner, predicted, extracted, unit):
 
 def read_design(path=DESIGN):
     try:
-        return json.loads(pathlib.Path(path).read_text())
-    except OSError as error:
-        raise PredictionError(f"{path}: cannot be read ({error.strerror})") from None
+        return json.loads(runlog.text(path, PredictionError))
     except json.JSONDecodeError as error:
         raise PredictionError(f"{path}: not JSON ({error})") from None
 
@@ -96,10 +94,7 @@ def operating_point(folder, netlist_path, corner, inputs, sources):
     """{device: (gm, current, fingers)} of MN1 and MP1 in the extracted afe at one corner; inputs holds
     each one's (length, fingers) as sized, sources the benches' currents and voltages."""
     netlist_path = pathlib.Path(netlist_path)
-    try:
-        netlist = netlist_path.read_text()
-    except OSError as error:
-        raise PredictionError(f"{netlist_path}: cannot be read ({error.strerror})") from None
+    netlist = runlog.text(netlist_path, PredictionError)
     names = {}
     for device, (model, _, gate, channel) in INPUTS.items():
         length, count = inputs[device]

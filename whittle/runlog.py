@@ -6,15 +6,20 @@ import pathlib
 import re
 
 
+def text(path, error):
+    """A file's text; error is the exception class to raise where it cannot be read."""
+    path = pathlib.Path(path)
+    try:
+        return path.read_text()
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from None
+
+
 def read(path, names, error):
     """{name: value} of the names that one run printed; error is the exception class to raise."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise error(f"{path}: cannot be read ({problem.strerror})") from None
     found = {}
-    for line in text.splitlines():
+    for line in text(path, error).splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
         if not match or match[1] not in names:
             continue
@@ -43,13 +48,8 @@ class Result:
 
 def listed(pending, prefix, checks, error):
     """The checks under prefix that the pending list holds; a key that names no check is an error."""
-    pending = pathlib.Path(pending)
-    try:
-        lines = pending.read_text().splitlines()
-    except OSError as problem:
-        raise error(f"{pending}: cannot be read ({problem.strerror})") from None
     names = set()
-    for line in lines:
+    for line in text(pending, error).splitlines():
         key = line.split()[0] if line.strip() else ""
         if key.startswith(prefix):
             name = key[len(prefix):]
