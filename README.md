@@ -73,10 +73,17 @@ sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the si
 the jitter bench's own checks and the predictions' checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
-50. Measured: `.ci/run` counted 2642 s from the tests to the verdict in a fresh clone of commit b38477f
-with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21). Of that, `make test` (365 tests)
-took 400 s, the sign-off's spec check 1642 s, most of it in the 120 mismatch samples of the offset bench
-(40 each at tt, ss and ff) and the jitter bench's five corners on the extracted netlist, and the planted
-faults 185 s. The tables, the sizing, the views, DRC, LVS, extraction and the project's two checks took
-the other 415 s. The spec check has taken 1559 to 1971 s for the same benches on this machine, so at
-the slower figure the margin to 50 minutes is half a minute.
+50. Measured in fresh clones with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21):
+
+| commit | total | make test | spec check | faults | the rest |
+|---|---|---|---|---|---|
+| b38477f | 2642 s | 400 s (365 tests) | 1642 s | 185 s | 415 s |
+| 70705e5 | 3298 s | 366 s (368 tests) | 2341 s | 214 s | 377 s |
+
+The two runs built the same design and gave the same figures. The spec check, most of it the 120
+mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
+the extracted netlist, took 1559 to 2341 s on this machine for the same benches. The rest holds the
+tables, the sizing, the views, DRC, LVS, extraction and the project's two checks. The run of 70705e5
+passed 50 minutes by 5 minutes, with the spec check at its slowest, and stayed inside the
+specification's 60. The offset bench's ramps are the place to win time back, which the trim bench
+must share (architecture section 9).
