@@ -142,13 +142,17 @@ def test_a_missing_noise_figure_fails(gm, tmp_path):
         report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
 
 
-def test_too_few_samples_or_a_missing_log_fails(gm, tmp_path):
+def test_too_few_samples_or_a_missing_or_garbled_sample_fails(gm, tmp_path):
     design = write_design(tmp_path / "afe.json", gm)
     with pytest.raises(predictions.PredictionError, match="fewer than two samples"):
         report(tmp_path, design, run=write_run(tmp_path / "one", powers=(25.0,)))
     run = write_run(tmp_path / "run")
     (run / "spec" / "offset" / "tt_sample_2" / "run.log").unlink()
     with pytest.raises(predictions.PredictionError, match="cannot be read"):
+        report(tmp_path, design, run=run)
+    run = write_run(tmp_path / "garbled")
+    (run / "spec" / "offset" / "tt_sample_3" / "run.log").write_text("csa_power_uw = failed\n")
+    with pytest.raises(predictions.PredictionError, match="csa_power_uw = failed is not a number"):
         report(tmp_path, design, run=run)
 
 
