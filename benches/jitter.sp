@@ -12,10 +12,11 @@
 .param qpulse = {qth}  $ the charge of the pulse source, first the threshold's, then altered
 .param start = 20n     $ the first pulse
 .param vth_v = 1.2     $ threshold while the 0.5 fC level is found: above every peak, so hit stays low
-.param step = 4n       $ hold time of each noise value
+.param step = 4n       $ hold time of each noise value, until csa_out's band sets it
 .param period = 500n   $ pulse spacing: 2 fC, its discharge and the undershoot after it are over
 .param pulses = 50     $ counted pulses: 3 standard errors of the rms, 3/sqrt(2 x 50), inside the margin of 1.3
-.param quiet = 20u     $ length of the static case
+.param dof = 560       $ degrees of freedom of the static case, 2 x band x time: 1/sqrt(2 dof) = 3 % on the rms
+.param quiet = 0       $ end of the static case, set from the band of csa_out's noise
 .param settle = 1u     $ the sources' start-up: the static window and the pulses begin here
 .param loop = 0        $ 1 holds vth at the disc's trip point through a loop closed at DC only
 .param sigma_csa = 0   $ rms of the held values of each noise source, set from .noise
@@ -51,8 +52,7 @@ Xdut vdd vss in csa_out iref vbl vdd_disc vth idisc hit afe
 .csparam quiet_s = {quiet}
 .csparam settle_s = {settle}
 .csparam once = {period + 19n}
-.csparam band_top = {0.5 / step}
-.csparam past = {2 * quiet}
+.csparam dof_n = {dof}
 .csparam first = {settle + 0.3n}
 
 .control
@@ -83,54 +83,78 @@ let residue_mv = (after - base) * 1e3
 print slope_mv_ns disc_delay_ns residue_mv
 set pulse_plot = $curplot
 
-* noise with the disc at its trip point: csa_out's, then hit's, referred to each source
+* noise with the disc at its trip point: csa_out's, then hit's, referred to each source, up to 1 GHz,
+* past any band that the steps below hold
 alterparam loop = 1
 reset
 option sparse
-noise v(csa_out) Vcn dec 20 1k $&band_top
+noise v(csa_out) Vcn dec 20 1k 1G
 setplot previous
 set csa_plot = $curplot
 let s_csa_out = onoise_spectrum^2
 let referred_csa = inoise_spectrum^2
-noise v(hit) Vcn dec 20 1k $&band_top
+noise v(hit) Vcn dec 20 1k 1G
 setplot previous
 set hit_plot = $curplot
 let referred_hit = inoise_spectrum^2
-noise v(hit) Vdn dec 20 1k $&band_top
+noise v(hit) Vdn dec 20 1k 1G
 setplot previous
 let referred_vth = inoise_spectrum^2
 let gain_vth = sqrt({$hit_plot}.onoise_spectrum^2 / referred_vth)
 let disc_gain = gain_vth[0]
 
-* the CSA's source: csa_out's noise over the band of the static case, 1/(quiet - settle) to 1/(2 step)
+* csa_out's band, the f-3dB of its response to Vcn
 let f = frequency
-let band = f ge 1 / (quiet_s - settle_s)
-let held = (sin(pi * f * step_s) / (pi * f * step_s))^2
+let response = {$csa_plot}.s_csa_out / {$csa_plot}.referred_csa
+let csa_band_mhz = vecmax(f * (response ge vecmax(response) / 2)) * 1e-6
+print csa_band_mhz
+
+* Take the longest of these steps that is at most 1/(8 f-3dB). Each divides the pulse spacing, so every
+* pulse meets the noise values at one phase, and there the value changes keep 100 ps off its corners. A
+* band past 1/(8 x 2 ns) takes 2 ns, fails the check below and gives no figure.
+compose steps values 10n 6.25n 5n 4n 3.125n 2.5n 2n
+let noise_step = vecmax(steps * (steps le 1 / (8 * csa_band_mhz * 1e6)))
+if noise_step eq 0
+  let noise_step = vecmin(steps)
+end
+let step_ns = noise_step * 1e9
+print step_ns
+if noise_step * csa_band_mhz * 1e6 le 1 / 8
+  let step_held = 1
+end
+
+* the static case's length from the statistical band of csa_out's noise up to 1/(2 step)
+let top = f le 0.5 / noise_step
+let power = integ({$csa_plot}.s_csa_out * top)
+let square = integ({$csa_plot}.s_csa_out^2 * top)
+let noise_band_mhz = power[length(f) - 1]^2 / square[length(f) - 1] * 1e-6
+let quiet_end = settle_s + dof_n / (2 * noise_band_mhz * 1e6)
+let static_us = (quiet_end - settle_s) * 1e6
+let past = 2 * quiet_end
+print noise_band_mhz static_us
+
+* the CSA's source: csa_out's noise over the band of the static case, 1/(quiet - settle) to 1/(2 step)
+let band = (f ge 1 / (quiet_end - settle_s)) * top
+let held = (sin(pi * f * noise_step) / (pi * f * noise_step))^2
 let csa_out_v2 = integ({$csa_plot}.s_csa_out * band)
-let transfer_v2 = integ({$csa_plot}.s_csa_out / {$csa_plot}.referred_csa * held * band)
+let transfer_v2 = integ(response * held * band)
 let noise_ac_mv = sqrt(csa_out_v2[length(f) - 1]) * 1e3
-let sigma_csa_v = sqrt(csa_out_v2[length(f) - 1] / transfer_v2[length(f) - 1] / (2 * step_s))
+let sigma_csa_v = sqrt(csa_out_v2[length(f) - 1] / transfer_v2[length(f) - 1] / (2 * noise_step))
 
 * the disc's own part of hit's noise, referred to vth; the disc gathers it over about its delay
 let own = (1 - {$csa_plot}.referred_csa / {$hit_plot}.referred_hit) * referred_vth
 let window = 1 / (2 * {$pulse_plot}.disc_delay_ns * 1e-9)
 let own_v2 = integ(own * (f le window))
 let disc_noise_mv = sqrt(own_v2[length(f) - 1]) * 1e3
-let sigma_disc_v = sqrt(own_v2[length(f) - 1] / (window - f[0]) / (2 * step_s))
+let sigma_disc_v = sqrt(own_v2[length(f) - 1] / (window - f[0]) / (2 * noise_step))
 let disc_jitter_ps = disc_noise_mv / {$pulse_plot}.slope_mv_ns * 1e3
 print noise_ac_mv disc_noise_mv disc_gain disc_jitter_ps sigma_csa_v sigma_disc_v
 set noise_plot = $curplot
 
-* the step holds the CSA's noise white across csa_out's band (its f-3dB from the response to Vcn)
-let response = {$csa_plot}.s_csa_out / {$csa_plot}.referred_csa
-let csa_band_mhz = vecmax(f * (response ge vecmax(response) / 2)) * 1e-6
-print csa_band_mhz
-if step_s * csa_band_mhz * 1e6 le 1 / 8
-  let step_held = 1
-end
-
 * the static case: both sources on, no pulse
 alterparam loop = 0
+alterparam step = $&noise_step
+alterparam quiet = $&quiet_end
 alterparam start = $&past
 alterparam sigma_csa = $&sigma_csa_v
 alterparam sigma_disc = $&sigma_disc_v

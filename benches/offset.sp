@@ -1,9 +1,10 @@
 * offset: the CSA's baseline and the discriminator's offset, in electrons at the sample's own gain
 * baseline_e = csa_out's DC level above vbl, disc_offset_e = vth at the trip point less csa_out, both
-* over the step per electron of a 2 fC pulse; csa_power_uw = the CSA's supply at rest. The trip point is
-* the mean of vth where hit falls on a slow rising ramp and where it rises on the falling ramp back, so
-* the disc's delay cancels. One transient holds the pulse and the ramps: a DC sweep of vth, or a second
-* operating point, needs gmin stepping on the extracted netlist (a DC sweep took over 15 minutes a sample).
+* over the step per electron of a 2 fC pulse, and threshold_e = their sum, the sample's untrimmed
+* threshold; csa_power_uw = the CSA's supply at rest. The trip point is the mean of vth where hit falls
+* on a slow rising ramp and where it rises on the falling ramp back, so the disc's delay cancels. One
+* transient holds the pulse and the ramps: a DC sweep of vth, or a second operating point, needs gmin
+* stepping on the extracted netlist (a DC sweep took over 15 minutes a sample).
 * The runner (signoff, or whittle check) supplies models, corner, temperature, seed, {vdd} and the cells.
 .param iref_a = 2u     $ reference current drawn from the iref port (specs/pixel_afe.toml)
 .param idisc_a = 0.5u  $ reference current drawn from the idisc port
@@ -54,5 +55,9 @@ meas tran held avg v(csa_out) from=300n to=4.15u
 let disc_offset_mv = ((rising + falling) / 2 - held) * 1e3
 let disc_offset_e = ((rising + falling) / 2 - held) / gain_v_e
 print disc_offset_mv disc_offset_e
+
+* the untrimmed threshold, both parts at the sample's own gain
+let threshold_e = baseline_e + disc_offset_e
+print threshold_e
 .endc
 .end

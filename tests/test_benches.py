@@ -99,6 +99,23 @@ def test_offset_bench_baseline_and_disc_offset_in_electrons(tmp_path):
     assert offset["disc_offset_e"] == pytest.approx(-2e-3 / per_electron, rel=0.02)
 
 
+def test_offset_bench_untrimmed_threshold_in_electrons(tmp_path):
+    values, _ = run(tmp_path, "offset.sp", "afe_offset.spice")
+    # 3 mV of baseline and a trip 2 mV above vth leave the threshold 1 mV high, at 15.6 uV per electron
+    per_electron = 1.95e-15 / 10e-15 / (2e-15 / Q)
+    assert values["threshold_e"] == pytest.approx(1e-3 / per_electron, rel=0.02)
+    # the sum of the two printed figures, to the last digit that ngspice prints
+    assert values["threshold_e"] == pytest.approx(values["baseline_e"] + values["disc_offset_e"], abs=1e-3)
+
+
+@pytest.mark.parametrize("standin, fails", [("afe_dead.spice", r"measure\s+t_rise\b"),
+                                            ("afe_stuck.spice", r"measure\s+t_falls\b")])
+def test_a_missing_part_gives_no_threshold(tmp_path, standin, fails):
+    """A dead output leaves no baseline, and a comparator that never trips no offset: either way no sum."""
+    values, log = run(tmp_path, "offset.sp", standin, fails=fails)
+    assert not isinstance(values.get("threshold_e"), float), log[-2000:]
+
+
 def test_a_dead_output_gives_no_offsets(tmp_path):
     values, log = run(tmp_path, "offset.sp", "afe_dead.spice", fails=r"measure\s+t_rise\b")
     assert not isinstance(values.get("baseline_e"), float), log[-2000:]
@@ -170,8 +187,8 @@ def test_disc_delay_and_power_of_a_late_comparator(tmp_path):
 
 
 # The jitter bench on its stand-in (tests/cases/afe_noisy.spice), whose noises are two resistors'.
-STEP = 4e-9
-STATIC_BAND = (1 / 19e-6, 1 / (2 * STEP))
+DOF = 560
+CORNER, POLE = 1 / (2 * math.pi * 50e-9), 1 / (2 * math.pi * 40e-9)
 
 
 @pytest.fixture(scope="module")
@@ -185,12 +202,26 @@ def lorentzians(a, b, low, high):
                                               - (math.atan(high / b) - math.atan(low / b)) / b)
 
 
+def test_jitter_bench_step_and_static_length_of_the_stand_in(noisy):
+    values, log = noisy
+    # csa_out's response to Vcn rises through 1/(2 pi 50 ns) and falls past the 40 ns pole to half its peak
+    # power at 8.6 MHz, whose .noise point below is 7.94 MHz; 1/(8 x 7.94 MHz) = 15.7 ns, past the longest step
+    assert values["csa_band_mhz"] == pytest.approx(7.943, abs=0.01), log[-2000:]
+    assert values["step_ns"] == 10
+    # the statistical band of the two Lorentzians up to 1/(2 step), (integral S)^2 / integral S^2
+    frequency = numpy.geomspace(1e3, 0.5 / (values["step_ns"] * 1e-9), 200001)
+    density = 1 / ((1 + (frequency / CORNER) ** 2) * (1 + (frequency / POLE) ** 2))
+    band = lorentzians(CORNER, POLE, 1e3, frequency[-1]) ** 2 / numpy.trapezoid(density ** 2, frequency)
+    assert values["noise_band_mhz"] == pytest.approx(band * 1e-6, rel=0.01)
+    assert values["static_us"] == pytest.approx(DOF / (2 * values["noise_band_mhz"]), rel=1e-6)
+
+
 def test_jitter_bench_csa_noise_of_the_stand_in(noisy):
     values, log = noisy
     # 5 MOhm's current noise on Rf || Cf, 4kT Rf up to 1/(2 pi 50 ns), then the 40 ns pole, over the band
     # of the static case
-    corner, pole = 1 / (2 * math.pi * 50e-9), 1 / (2 * math.pi * 40e-9)
-    noise = math.sqrt(4 * K_T * 5e6 * lorentzians(corner, pole, *STATIC_BAND))
+    static_band = (1 / (values["static_us"] * 1e-6), 1 / (2 * values["step_ns"] * 1e-9))
+    noise = math.sqrt(4 * K_T * 5e6 * lorentzians(CORNER, POLE, *static_band))
     assert values["noise_ac_mv"] == pytest.approx(noise * 1e3, rel=0.03), log[-2000:]
     assert values["noise_static_mv"] == pytest.approx(values["noise_ac_mv"], rel=0.10)
 
@@ -240,13 +271,28 @@ def test_jitter_bench_repeats_under_one_seed(noisy, tmp_path):
     assert other["jitter_ps"] != noisy[0]["jitter_ps"]
 
 
-@pytest.mark.parametrize("ohms, band, held, fails", [("6", 31.62, False, r"step_held"), ("6.5", 28.18, True, None)])
-def test_jitter_bench_refuses_a_step_too_long_for_the_band(tmp_path, ohms, band, held, fails):
-    """A pole of 6 ohm x 1 nF puts csa_out's band on the .noise point just past 1/(8 x 4 ns) = 31.25 MHz,
-    and one of 6.5 ohm on the point below it."""
+def test_jitter_bench_step_follows_the_band(tmp_path):
+    """A pole of 6.5 ohm x 1 nF puts csa_out's band on the .noise point of 28.18 MHz, under
+    1/(8 x 4 ns) = 31.25 MHz, and one of 6 ohm on the point past it, 31.62 MHz: the step falls from 4 ns
+    to the next one, 3.125 ns."""
+    steps = {}
+    for ohms, band in (("6.5", 28.18), ("6", 31.62)):
+        (tmp_path / ohms).mkdir()
+        values, log = run(tmp_path / ohms, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", f"pole {ohms}\n"))
+        assert values["csa_band_mhz"] == pytest.approx(band, abs=0.01), log[-2000:]
+        assert isinstance(values.get("jitter_ps"), float), log[-2000:]
+        steps[ohms] = values["step_ns"]
+    assert steps == {"6.5": 4, "6": 3.125}
+
+
+@pytest.mark.parametrize("ohms, band, held, fails", [("2.6", 63.10, False, r"step_held"), ("3", 56.23, True, None)])
+def test_jitter_bench_refuses_a_band_past_the_shortest_step(tmp_path, ohms, band, held, fails):
+    """The shortest step, 2 ns, holds a band up to 1/(8 x 2 ns) = 62.5 MHz. A pole of 2.6 ohm x 1 nF puts
+    csa_out's band on the .noise point just past it, and one of 3 ohm on the point below it."""
     values, log = run(tmp_path, "jitter.sp", "afe_noisy.spice", seed=1, edit=("pole 40\n", f"pole {ohms}\n"),
                       fails=fails)
     assert values["csa_band_mhz"] == pytest.approx(band, abs=0.01), log[-2000:]
+    assert values["step_ns"] == 2
     assert isinstance(values.get("jitter_ps"), float) is held, log[-2000:]
 
 
