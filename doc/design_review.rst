@@ -3,14 +3,16 @@ Design review
 
 This is the project's one review table. It holds the findings of the plan's review (DR-1 to DR-12),
 the two cases of the second review (issue 5), the second round of the plan's review, held after the
-csa was signed off (DR-13 to DR-18), and a case that the jitter bench brought up (case 3, issue 11). Each row gives the failing case, how serious it is, what the
-project did about it, and the test or run that shows the fix holds. A row whose part is not built yet
-names the part that will build it.
+csa was signed off (DR-13 to DR-18), a case that the jitter bench brought up (case 3, issue 11), and
+the third round of the plan's review, held after the jitter bench measured the channel, on the disc's
+timing and the order of the remaining work (DR-19 to DR-23). Each row gives the failing case, how
+serious it is, what the project did about it, and the test or run that shows the fix holds. A row whose
+part is not built yet names the part that will build it.
 
 We grade severity by what the case would do to a signed-off channel. A high case lets a row pass
 while the channel fails, or lets a planted fault go uncaught. A medium case costs a check its budget,
 mispredicts a size or stops a run. A low case blocks the flow without a wrong figure. The plan's
-review grades DR-13 to DR-18 itself, and we keep its grades.
+review grades DR-13 to DR-23 itself, and we keep its grades.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +174,69 @@ review grades DR-13 to DR-18 itself, and we keep its grades.
        gathering. The jitter row stays open (doc/jitter.md).
      - ``whittle jitter``'s noise_over_slope check, which fails at every corner and is listed as
        ``whittle:jitter:noise_over_slope``.
+   * - DR-19
+     - high
+     - The jitter shares left the row no margin. A CSA at 60 ps and a disc at 45 ps add to 75 ps, a
+       decision that stretches that by 1.25 reaches 93.8 ps, and the margin of 1.3 leaves 77 ps. The
+       sizing also read 12 % low against the extraction at ss, so a CSA sized to 60 ps would come out
+       near 67 ps.
+     - Issue 22 (the disc's timing) sizes to these shares. The sizing holds the channel's spread to
+       the row's 100 ps over the margin, 76.9 ps, the CSA's noise over slope to 55 ps, the disc's own
+       noise to 25 ps and the spread to 1.25 times noise over slope, and predicts the spread from the
+       disc's decision (doc/disc.md). No disc of its grid keeps them at 6 uW on this layout's wiring, so
+       they stand out of reach with the attempts in doc/disc.md, and whittle:miss:disc_timing and
+       whittle:miss:csa_jitter list them.
+     - The jitter bench at five corners on the extracted afe, with the predicted channel jitter within
+       25 % of jitter_ps, which ``python3 -m whittle predictions`` checks. In the sign-off run of issue
+       22 the spread is 140.4 to 221.9 ps, 1.67 to 2.32 times noise over slope, and the prediction
+       holds at 0.90 to 1.12 of it (doc/jitter.md).
+   * - DR-20
+     - high
+     - The trim bench took each trip point by .op or .dc after alterparam (DR-8). On the extracted afe
+       such a point needs gmin stepping and takes over 15 minutes a sample, where a transient ramp of
+       vth takes about 11 s.
+     - Not covered yet. The trim bench's issue (step 11 of the plan's order of work) will build it
+       with transients only. The code bits become afe ports driven by sources, a slow ramp of vth finds
+       each trip point, two codes give the LSB and one more ramp checks the chosen code, and the ramps
+       are shared with the offset bench.
+     - The trim bench's log, which counts its ramps, and its 2-core CI time in the README. Both come
+       with the trim bench.
+   * - DR-21
+     - medium
+     - Light disc nodes cost offset. A decision within a few ns needs about a fifth of today's mirror
+       area, which raises the disc's offset from about 4.25 to 4.68 mV. The untrimmed sigma at ss is
+       already 523 e- (286 e- of baseline and 438 e- of disc offset), and the 0.107 of it that a 4-bit
+       trim leaves is 56 e-, with no margin on the 60 e- row.
+     - Issue 22 (the disc's timing) sizes the disc's offset with its timing. The sizing holds the
+       untrimmed threshold sigma to 430 e-, which leaves 46 e- after the trim, and keeps the disc's own
+       share at the 280 e- of its row. Where offset and timing cannot both be kept, the search takes the
+       candidate nearest to the untrimmed threshold and the channel's spread together, and shows the
+       trade in a table of attempts (doc/disc.md).
+     - The offset bench's threshold_e over 40 samples at tt, ss and ff in a row of its own in
+       signoff/afe.toml (threshold_untrimmed). In the sign-off run of issue 22 it is 477.9, 576.2 and
+       389.7 e-, a miss listed as whittle:miss:threshold, and the trim would leave about 62 e- at ss.
+   * - DR-22
+     - medium
+     - The plan claimed the jitter row on an afe without the trim DAC, whose switch drains and wiring
+       then land on load_in and load_vth. In the review's schematic study 51 and 23 fF there added
+       13 ns to the disc's decision, about 0.18 ns a fF.
+     - Not covered yet. The trim DAC's issue (step 9 of the plan's order of work) sizes, draws and
+       places trimdac before the compact floorplan, and the floorplan's issue (step 10) claims the
+       jitter row on an afe that holds it. The plan has the disc's timing count the DAC's drains from
+       the start.
+     - The run that claims the jitter row names an afe with trimdac placed (with the floorplan).
+   * - DR-23
+     - medium
+     - CI on 2 cores took 2199 s with the 4 ns jitter bench (its spec check 1559 s, about 52 core-min
+       against the 25 planned), and the trim and dac benches and a finer jitter step would pass
+       45 minutes. The plan's 300 ns for the ringing after a pulse was short, since a 2 fC pulse rings
+       until about 700 ns at ss.
+     - Partly covered. doc/csa.md (the ringing after a pulse) explains the ringing as the
+       Krummenacher network's DC loop and gives its period, damping and phase margin at five corners.
+       The rest follows each issue. Each issue that adds a bench writes its 2-core wall time in the
+       README and keeps .ci/run under 50 minutes, and issue 22 writes its own.
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone in each issue's closing run, with its time
+       in the README. The scratch runs of doc/csa.md for the ringing.
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------

@@ -8,7 +8,7 @@ import statistics
 
 import pytest
 
-from test_size import size_cli, write_spec
+from test_size import TIMING, size_cli, write_spec
 from whittle import kit, spice
 from whittle.size import afe, disc
 
@@ -45,7 +45,7 @@ def test_the_grid_draws_even_pairs_only():
 
 
 def test_sizing_writes_the_disc(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach=f"[{TIMING}]", csa_jitter_ps=100, offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     design = json.loads((out / "design" / "afe.json").read_text())
@@ -62,21 +62,21 @@ def test_sizing_writes_the_disc(tmp_path, sizing_tables, monkeypatch, capsys):
 
 
 def test_a_pair_heavier_than_the_csas_load_sizes_the_csa_again(tmp_path, sizing_tables, monkeypatch, capsys):
-    """No pair keeps both the offset share and 5 fF, so the pair with the least capacitance is taken and
+    """No pair keeps both the offset share and 2 fF, so the pair with the least capacitance is taken and
     the CSA is sized again behind it."""
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500,
-                      disc_input_ff=5)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach=f"[{TIMING}]", csa_jitter_ps=100, offset_e=500,
+                      disc_input_ff=2)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     design = json.loads((out / "design" / "afe.json").read_text())
     load = design["disc_input_ff"]
-    assert load > 5
+    assert load > 2
     assert design["predictions"]["tt"]["disc_input_ff"] <= load
     assert design["shares"]["disc_input"]["max"] == load
 
 
 def test_a_disc_share_that_no_size_meets_writes_nothing(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500,
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach=f"[{TIMING}]", csa_jitter_ps=100, offset_e=500,
                       disc_power_uw=0.5)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     error = capsys.readouterr().err.strip()
@@ -127,3 +127,16 @@ def test_trip_points_are_read_from_every_sample_or_fail():
 
 def test_the_spec_reader_knows_every_disc_share():
     assert tuple(share.name for share in disc.shares(afe.read_spec(SPEC))) == afe.DISC_SHARE_NAMES
+
+
+def test_nearness_judges_the_two_rows_together_in_steps_of_five_percent():
+    # sqrt(0.8 x 0.3) = 0.490, 14.6 steps of 5 % under 1; the disc's own offset does not count
+    assert disc.nearness({"threshold_sigma": 0.8, "channel_jitter": 0.3, "disc_offset": 0.1}) == -15
+    assert disc.nearness({"channel_jitter": 0.3, "threshold_sigma": 0.8}) == -15
+    # a margin past 1 counts as 1, and without the rows' shares every share counts
+    assert disc.nearness({"threshold_sigma": 2.0, "channel_jitter": 0.9025}) == -2
+    assert disc.nearness({"disc_offset": 0.9, "disc_jitter": 0.9}) == -3
+    # a candidate a step nearer than another wins whichever comes first
+    nearer = (disc.nearness({"threshold_sigma": 0.8, "channel_jitter": 0.35}), 5.4, (1,), "nearer", {})
+    farther = (disc.nearness({"threshold_sigma": 0.8, "channel_jitter": 0.3}), 5.4, (0,), "farther", {})
+    assert afe.nearest([nearer, farther])[3] == afe.nearest([farther, nearer])[3] == "nearer"

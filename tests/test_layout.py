@@ -167,8 +167,8 @@ def test_on_grid(drawn):
     ("--params", "array set csa { mn1_w 4 }", "field mn1_l is missing"),
     ("--params", "array set csa { mn1_w four }", "field mn1_w = 'four' is not a number"),
     ("--disc-params", None, "cannot be read"),
-    ("--disc-params", "array set disc { mn3_w 2 }", "field mn3_l is missing"),
-    ("--disc-params", "array set disc { mn3_w two }", "field mn3_w = 'two' is not a number"),
+    ("--disc-params", "array set disc { mn6_w 0.42 }", "field mn6_l is missing"),
+    ("--disc-params", "array set disc { mn6_w two }", "field mn6_w = 'two' is not a number"),
 ])
 def test_bad_parameters_stop_with_one_line_and_no_gds(tmp_path, capsys, option, text, words):
     path = tmp_path / "sizes.tcl"

@@ -93,10 +93,19 @@ def test_time_over_threshold_and_power():
 
 
 def test_offset_of_a_pair_with_a_mirror_load():
-    # 13.76 mV um on 12 um2, the load's 5.48 mV um on 16 um2 at a third of the pair's gm, and 50 mV of
+    # 13.76 mV um on 12 um2, the load's 5.48 mV um on 16 um2 at a third of the pair's gm/ID, and 50 mV of
     # ID/gm on 1.58 % um and 0.14 % um: 15.78 + 0.208 + 0.052 mV2
-    sigma = predict.pair_offset(13.76e-3, 12, 5.48e-3, 16, 15e-6, 5e-6, 0.0158, 0.0014, 0.05)
+    sigma = predict.mirror_offset(20, 13.76e-3, 0.0158, 12, [(20 / 3, 5.48e-3, 0.0014, 16, 16)])
     assert sigma * 1e3 == pytest.approx(4.005, rel=1e-3)
+
+
+def test_a_mirror_of_unequal_devices_counts_each_half():
+    # 8 and 24 um2 spread as two devices of 12 um2: the pair alone at 10 um2 and 10 mV um, then 5 mV um at
+    # the pair's gm/ID on (1/8 + 1/24) / 2 = 1/12 um-2
+    alone = predict.mirror_offset(20, 10e-3, 0.0, 10, [])
+    both = predict.mirror_offset(20, 10e-3, 0.0, 10, [(20, 5e-3, 0.0, 8, 24)])
+    assert alone * 1e3 == pytest.approx(math.sqrt(10), rel=1e-6)
+    assert both * 1e3 == pytest.approx(math.sqrt(10 + 25 / 12), rel=1e-6)
 
 
 def test_input_capacitance_of_a_balanced_pair():
@@ -104,15 +113,51 @@ def test_input_capacitance_of_a_balanced_pair():
     assert predict.pair_input(30e-15, 4e-15, 15e-6, 5e-6) * 1e15 == pytest.approx(23.0)
 
 
-def test_steering_past_the_linear_range_and_inside_it():
-    # 1.5 uA of tail, 15 uS, 30 mV/ns: the linear range 0.1 V lasts 3.33 ns and gathers 2.5 fC of the 6 fC
-    # that 10 fF needs at 0.6 V; the other 3.5 fC come at 1.5 uA in 2.33 ns
-    delay, window = predict.steering(15e-6, 1.5e-6, 10e-15, 0.6, 3e7)
-    assert delay * 1e9 == pytest.approx(5.667, rel=1e-3)
-    assert window * 1e9 == pytest.approx(3.333, rel=1e-3)
-    # 0.5 fC is reached inside the linear range: sqrt(2 x 0.5 fC / (15 uS x 30 mV/ns)) = 1.49 ns
-    delay, window = predict.steering(15e-6, 1.5e-6, 1e-15, 0.5, 3e7)
-    assert delay == window and delay * 1e9 == pytest.approx(1.491, rel=1e-3)
+def ramp(**changes):
+    """A decision on what is a ramp of 10 mV/ns for its first tens of ns: 10 V over 1 us from 10 mV, a
+    pair that stays linear (1 mA of tail), no mirror pole to speak of, 10 fF moved by 0.5 V."""
+    values = dict(step_v=10.0, level_v=0.01, rise=1e-6, gm_pair=10e-6, tail=1e-3, tau_mirror=1e-12,
+                  c_node=10e-15, swing=0.5)
+    values.update(changes)
+    return predict.decision(**values)
+
+
+def test_decision_on_a_ramp_and_its_noise_over_slope():
+    # gm s t^2 / 2 = C swing: sqrt(2 x 10 fF x 0.5 V / (10 uS x 10 mV/ns)) = 10 ns
+    found = ramp()
+    assert found.delay * 1e9 == pytest.approx(10.0, abs=0.05)
+    assert found.window * 1e9 == pytest.approx(10.0, abs=0.05)
+    # a ramp carries a constant offset n through the decision as n / slope, whatever the node
+    assert found.slow_per_volt * 1e7 == pytest.approx(1.0, rel=0.01)
+    assert ramp(c_node=1e-15).slow_per_volt * 1e7 == pytest.approx(1.0, rel=0.01)
+
+
+def test_decision_gathers_noise_where_the_input_flattens():
+    # 10 ns of rise through a quarter of the step: the input has flattened when the node trips, so a
+    # constant offset moves the edge by more than noise over the slope at the crossing
+    level, step, rise = 0.025, 0.1, 10e-9
+    slope = (step - level) / rise
+    fast = ramp(step_v=step, level_v=level, rise=rise, c_node=0.1e-15)
+    slow = ramp(step_v=step, level_v=level, rise=rise, c_node=20e-15)
+    assert fast.slow_per_volt * slope == pytest.approx(1.0, abs=0.1)
+    assert slow.delay > fast.delay and slow.slow_per_volt * slope > 1.5
+    # correlated noise averages over the window and gathers less than a constant one
+    assert slow.csa_per_volt < slow.slow_per_volt
+
+
+def test_decision_mirror_pole_and_second_stage_add_delay():
+    base = ramp()
+    assert ramp(tau_mirror=5e-9).delay > base.delay
+    # a second stage of 0.5 uA whose device passes its threshold by n UT = 40 mV, moving 5 fF by 0.9 V
+    assert ramp(second=(0.5e-6, 0.04, 5e-15, 0.9, 1.0)).delay > base.delay
+
+
+def test_decision_that_never_trips_or_lies_outside_the_step():
+    assert ramp(swing=1e3) is None
+    # the first node stops 0.1 V past the threshold: 6 uA at most cannot move 1 nF by 0.9 V in the span
+    assert ramp(second=(0.5e-6, 0.04, 1e-9, 0.9, 0.1)) is None
+    with pytest.raises(ValueError):
+        ramp(level_v=20.0)
 
 
 def test_comparator_noise_over_its_window():

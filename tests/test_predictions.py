@@ -13,6 +13,8 @@ SPEC = ROOT / "specs" / "pixel_afe.toml"
 CASE = ROOT / "tests" / "cases" / "afe_inputs.spice"
 POWERS = (24.0, 25.0, 26.0, 27.0)
 NOISE = {"enc_e": 150.0, "csa_jitter_ps": 90.0}
+TIMING = {"disc_delay_ns": 21.0, "jitter_ps": 250.0}
+ALL = tuple(kit.corners(LIMITS))
 SIZES = {"mn1_l": 0.15, "mn1_nf": 2, "mp1_l": 0.5, "mp1_nf": 1}
 INPUTS = {"MN1": (0.15, 2), "MP1": (0.5, 1)}
 
@@ -45,16 +47,23 @@ def write_run(folder, powers=POWERS, noise_at=None):
         pulse = folder / "spec" / "pulse" / corner / "cells.spice"
         pulse.parent.mkdir(parents=True)
         pulse.write_text(CASE.read_text())
+    for corner in ALL:
+        for bench, figure in (("pulse", "disc_delay_ns"), ("jitter", "jitter_ps")):
+            path = folder / "spec" / bench / corner / "run.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"{figure} = {TIMING[figure]:.9e}\n")
     return folder
 
 
 def write_design(path, gm, scale=None):
     """Predictions equal to the run's figures, each times its factor in scale ({check: factor})."""
-    factor = {"core_current": 1.0, "enc": 1.0, "csa_jitter": 1.0, "gm": 1.0, **(scale or {})}
-    design = {"cells": {"csa": {"sizes": SIZES}}, "predictions": {}, "operating_points": {}}
+    factor = {check: 1.0 for check in predictions.CHECKS} | (scale or {})
+    design = {"cells": {"csa": {"sizes": SIZES}}, "operating_points": {},
+              "predictions": {corner: {"disc_delay_ns": TIMING["disc_delay_ns"] * factor["disc_delay"],
+                                       "jitter_ps": TIMING["jitter_ps"] * factor["jitter"]} for corner in ALL}}
     for corner in predictions.CORNERS:
-        design["predictions"][corner] = {"enc_e": NOISE["enc_e"] * factor["enc"],
-                                         "csa_jitter_ps": NOISE["csa_jitter_ps"] * factor["csa_jitter"]}
+        design["predictions"][corner].update(enc_e=NOISE["enc_e"] * factor["enc"],
+                                             csa_jitter_ps=NOISE["csa_jitter_ps"] * factor["csa_jitter"])
         design["operating_points"][corner] = {device: {"gm_us": found[0] * 1e6 * factor["gm"]}
                                               for device, found in gm[corner].items()}
     design["predictions"]["tt"]["power_sigma"] = spread() * factor["core_current"]
@@ -110,7 +119,7 @@ def test_every_check_passes_when_the_predictions_equal_the_run(gm, tmp_path):
     lines, agree = report(tmp_path, write_design(tmp_path / "afe.json", gm))
     assert agree, "\n".join(lines)
     assert sum(line.split()[2] == "pass" for line in lines[1:] if len(line.split()) > 2 and line.split()[1] in
-               predictions.CORNERS) == 1 + 3 + 3 + 6
+               ALL) == 1 + 3 + 3 + 6 + 5 + 5
 
 
 @pytest.mark.parametrize("check", predictions.CHECKS)
@@ -139,6 +148,17 @@ def test_a_missing_noise_figure_fails(gm, tmp_path):
         report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
     (run / "spec" / "noise" / "ss" / "run.log").write_text("csa_jitter_ps = 9.0e+01\n")
     with pytest.raises(predictions.PredictionError, match="printed no enc_e"):
+        report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
+
+
+@pytest.mark.parametrize("bench, corner, text, words", [
+    ("jitter", "sf", "jitter_ps = nan\n", "jitter_ps = nan is not a finite number"),
+    ("pulse", "fs", "power_uw = 3.0e+01\n", "printed no disc_delay_ns"),
+])
+def test_a_missing_delay_or_jitter_figure_fails(gm, tmp_path, bench, corner, text, words):
+    run = write_run(tmp_path / "run")
+    (run / "spec" / bench / corner / "run.log").write_text(text)
+    with pytest.raises(predictions.PredictionError, match=words):
         report(tmp_path, write_design(tmp_path / "afe.json", gm), run=run)
 
 

@@ -14,6 +14,8 @@ from whittle.size import afe, disc
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pixel_afe.toml"
 TT_LIMITS = "tests/cases/size/tt.limits.toml"
+# the disc's timing shares, out of reach for every disc of the grid, so that a test may judge the rest
+TIMING = '"channel_jitter", "threshold_sigma", "disc_jitter", "disc_decision"'
 
 
 def spec_text(**changes):
@@ -189,7 +191,8 @@ def test_the_nearest_size_to_a_share_out_of_reach_in_both_orders():
 
 
 def test_out_of_reach_names_known_shares(tmp_path):
-    assert afe.read_spec(SPEC).out_of_reach == ("csa_jitter", "disc_offset")
+    assert afe.read_spec(SPEC).out_of_reach == ("csa_jitter", "channel_jitter", "disc_offset", "threshold_sigma",
+                                                "disc_jitter", "disc_decision")
     with pytest.raises(afe.SizeError, match="shares.out_of_reach"):
         afe.read_spec(write_spec(tmp_path, out_of_reach='["jitter"]'))
 
@@ -208,7 +211,7 @@ def size_cli(tmp_path, spec, tables, monkeypatch):
 
 
 def test_sizing_writes_the_design_and_its_netlists(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach=f"[{TIMING}]", csa_jitter_ps=100, offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     text = (out / "design" / "afe.json").read_text()
@@ -227,7 +230,8 @@ def test_sizing_writes_the_design_and_its_netlists(tmp_path, sizing_tables, monk
 
 
 def test_a_share_out_of_reach_gives_the_nearest_size(tmp_path, sizing_tables, monkeypatch, capsys):
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', csa_jitter_ps=40, out_of_reach='["csa_jitter"]', offset_e=500)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', csa_jitter_ps=40, out_of_reach=f'["csa_jitter", {TIMING}]',
+                      offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     assert status == 0, capsys.readouterr().err
     assert re.search(r"(?m)^share csa_jitter\s+<= 40 ps\s+\S+\s+0\.\d+   out of reach", capsys.readouterr().out)
@@ -250,7 +254,7 @@ def test_shares_that_no_size_meets_write_nothing(tmp_path, sizing_tables, monkey
 
 def test_a_netlist_that_cannot_be_made_writes_nothing(tmp_path, sizing_tables, monkeypatch, capsys):
     monkeypatch.setenv("XSCHEM", str(tmp_path / "no-xschem"))
-    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach="[]", csa_jitter_ps=100, offset_e=500)
+    spec = write_spec(tmp_path, limits=f'"{TT_LIMITS}"', out_of_reach=f"[{TIMING}]", csa_jitter_ps=100, offset_e=500)
     status, out = size_cli(tmp_path, spec, sizing_tables, monkeypatch)
     error = capsys.readouterr().err.strip()
     assert status == 2 and len(error.splitlines()) == 1 and "make netlist failed" in error

@@ -1,4 +1,5 @@
-"""Closed-form predictions of the channel's figures (architecture section 4), in SI units.
+"""Closed-form predictions of the channel's figures (architecture section 4), in SI units, and the disc's
+decision, integrated on a time grid.
 
 Each function takes values that the sizing reads off the gm/ID tables and the Pelgrom fit, so that a
 test can feed it a hand calculation. Capacitances in F, currents in A, conductances in S, voltages in
@@ -6,7 +7,11 @@ V, times in s; charges in C; mismatch constants as the fit gives them (AVT in V 
 difference, Abeta as a fraction um).
 """
 
+import dataclasses
 import math
+
+import numpy as np
+from scipy import signal
 
 Q = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -119,12 +124,18 @@ def power(vdd, currents):
     return vdd * sum(currents)
 
 
-def pair_offset(avt_pair, area_pair, avt_load, area_load, gm_pair, gm_load, abeta_pair, abeta_load, id_over_gm):
-    """Input-referred offset sigma of a differential pair with a mirror load (V). The load's threshold
-    mismatch is referred to the input by gm_load/gm_pair, and both current-factor mismatches by the pair's
-    ID/gm. The constants are a pair's difference, as the fit gives them."""
-    threshold = avt_pair**2 / area_pair + (gm_load / gm_pair * avt_load)**2 / area_load
-    factor = id_over_gm**2 * (abeta_pair**2 / area_pair + abeta_load**2 / area_load)
+def mirror_offset(gm_id_pair, avt_pair, abeta_pair, area_pair, mirrors):
+    """Input-referred offset sigma (V) of a pair whose two currents pass mirrors before they are compared.
+    mirrors holds (gm/ID, AVT, Abeta, area of one device, area of the other) for each pair of devices whose
+    ratio sets the comparison. A mirror's threshold mismatch is referred to the input by its gm/ID over
+    the pair's, and every current-factor mismatch by the pair's ID/gm. The constants are a pair's
+    difference, as the fit gives them, so two unequal areas count half each."""
+    threshold = avt_pair**2 / area_pair
+    factor = abeta_pair**2 / area_pair / gm_id_pair**2
+    for gm_id, avt, abeta, first, second in mirrors:
+        spread = (1 / first + 1 / second) / 2
+        threshold += (gm_id / gm_id_pair * avt)**2 * spread
+        factor += abeta**2 * spread / gm_id_pair**2
     return math.sqrt(threshold + factor)
 
 
@@ -135,18 +146,93 @@ def pair_input(cgg, cgd, gm_pair, gm_load):
     return (cgg - cgd) / 2 + cgd * (1 + gm_pair / (2 * gm_load))
 
 
-def steering(gm_pair, current, c_node, v_switch, slope):
-    """(delay, noise window) of a pair driven by an input ramp (V/s) as it charges its output node to the
-    next stage's switching voltage. While the ramp stays inside the pair's linear range (2 ID/gm, ID half the
-    tail) the node integrates gm times the ramp; past it the whole tail current slews the node. The window is
-    the time the node integrates the pair's noise."""
-    linear = 2 * (current / 2) / gm_pair / slope
-    charge = c_node * v_switch
-    small = math.sqrt(2 * charge / (gm_pair * slope))
-    if small <= linear:
-        return small, small
-    gathered = gm_pair * slope * linear**2 / 2
-    return linear + (charge - gathered) / current, linear
+DECISION_STEP = 20e-12  # s: the time step of the decision's integration
+DECISION_SPAN = 80e-9  # s after the crossing: a node that has not tripped by then never decides
+
+
+@dataclasses.dataclass(frozen=True)
+class Decision:
+    """The decision of a comparator after a step through the threshold: its delay after the crossing (s),
+    the spread of its first node's trip through the kernel per volt of each noise (the CSA's fast part
+    correlated over the CSA's rise, the disc's own white noise per V^2/Hz, any slow noise as a constant),
+    and the time that node integrates."""
+    delay: float
+    csa_per_volt: float
+    white_per_psd: float
+    slow_per_volt: float
+    window: float
+
+
+def decision(step_v, level_v, rise, gm_pair, tail, tau_mirror, c_node, swing, second=None):
+    """The decision of a pair on a mirror load (Decision), or None if it never trips.
+
+    csa_out rises as step_v (1 - exp(-t / rise)) from the pulse and crosses level_v. The pair's difference
+    current, tail tanh(gm v / tail), reaches the output node directly from one side and through the
+    mirror's pole tau_mirror from the other. The node rests at its rail until the difference turns, then
+    integrates it on c_node until it has moved by swing, the next stage's threshold. second, if given, is
+    that stage: (current, n UT of its device, capacitance, swing, room). Its device's current rises e-fold
+    for every n UT that the first node passes its threshold, up to room (V) past it, and the excess over the
+    stage's current moves the stage's output by its swing. The kernel of each noise is the linear response
+    of the first node's charge to the input at every earlier time."""
+    if not 0 < level_v < step_v:
+        raise ValueError("the threshold lies outside the step")
+    start = -rise * math.log(1 - level_v / step_v)
+    time = np.arange(start, DECISION_SPAN, DECISION_STEP)
+    above = step_v * (1 - np.exp(-(time - start) / rise)) - level_v
+    half = tail * np.tanh(gm_pair * above / tail) / 2
+    pull = half + _low_pass(half, tau_mirror)
+
+    # the node's charge off its rail: the running sum reflected at the rail
+    charge = np.cumsum(pull) * DECISION_STEP
+    floor = np.minimum.accumulate(np.minimum(charge, 0.0))
+    moved = charge - floor
+    tripped = np.flatnonzero(moved >= c_node * swing)
+    if not len(tripped):
+        return None
+    index = int(tripped[0])
+    leave = int(np.flatnonzero(floor == floor[index])[0])
+    slope = pull[index]
+    if slope <= 0:
+        return None
+    decided = index
+    if second is not None:
+        current, thermal, c_second, swing_second, room = second
+        past = np.minimum((moved[index:] - c_node * swing) / c_node, room) / thermal
+        excess = np.cumsum(current * np.expm1(past)) * DECISION_STEP
+        done = np.flatnonzero(excess >= c_second * swing_second)
+        if not len(done):
+            return None
+        decided = index + int(done[0])
+
+    # kernels: each time's share of the charge gathered between leaving the rail and the trip
+    gain = gm_pair / np.cosh(gm_pair * above / tail)**2 / 2
+    until = time[index] - time + DECISION_STEP / 2
+    since = np.maximum(time[leave] - time, 0.0)
+    kernel = gain * (_gathered(until, tau_mirror) - _gathered(since, tau_mirror))
+    kernel[index + 1:] = 0.0
+
+    # the fast noise correlated as exp(-|t - t'| / rise): a recursive sum holds the double integral
+    memory = math.exp(-DECISION_STEP / rise)
+    running = signal.lfilter([1.0], [1.0, -memory], kernel)
+    total = float(np.sum(2 * kernel * running - kernel**2))
+    csa = math.sqrt(max(total, 0.0)) * DECISION_STEP / slope
+    white = math.sqrt(float(np.sum(kernel**2)) * DECISION_STEP / 2) / slope
+    slow = float(np.sum(kernel)) * DECISION_STEP / slope
+    crossing = int(np.argmax(above >= 0))
+    return Decision(float(time[decided] - time[crossing]), csa, white, slow, float(time[index] - time[leave]))
+
+
+def _low_pass(values, tau):
+    """values through a first-order pole tau (s), settled at the first value before the start."""
+    keep = math.exp(-DECISION_STEP / tau)
+    return signal.lfilter([1 - keep], [1.0, -keep], values, zi=[keep * values[0]])[0]
+
+
+def _gathered(span, tau_mirror):
+    """The charge, over one unit of input at the start of span, that the direct and mirrored sides have
+    passed after span (s): the direct side's step and the mirror pole's step response."""
+    span = np.asarray(span)
+    return np.where(span > 0, 1.0, 0.0) + (1 - np.exp(-np.maximum(span, 0.0) / tau_mirror))
 
 
 def comparator_noise(white_psd, flicker_psd_1hz, window, low):

@@ -1,7 +1,8 @@
 """The sizing's predictions (design/afe.json) held against a sign-off run of the extracted afe. A check that
 misses at some corner must stand on signoff/pending as whittle:predict:NAME, and each one listed there must
 still miss somewhere, so the list follows the runs. The input devices' gm comes from an operating point of the
-run's own extracted netlist, whose fingers are found by model, length and nets.
+run's own extracted netlist, whose fingers are found by model, length and nets. The disc's delay and the
+channel's jitter are held at every corner of the specification.
 """
 
 import json
@@ -15,7 +16,9 @@ from whittle.size import afe
 BOUND = 0.25
 CORNERS = ("tt", "ss", "ff")
 MISMATCH_CORNER = "tt"
-CHECKS = ("core_current", "enc", "csa_jitter", "gm")
+CHECKS = ("core_current", "enc", "csa_jitter", "gm", "disc_delay", "jitter")
+# check -> (bench, figure printed and predicted, unit), judged at every corner of the specification
+TIMING = {"disc_delay": ("pulse", "disc_delay_ns", "ns"), "jitter": ("jitter", "jitter_ps", "ps")}
 PREFIX = "whittle:predict:"
 RUN = pathlib.Path("build/signoff/afe")
 DESIGN = pathlib.Path("design/afe.json")
@@ -162,6 +165,11 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
             results.append(held("gm", corner,
                                 predicted(design, design_path, "operating_points", corner, device, "gm_us"), gm * 1e6,
                                 f"uS ({device}, {count} fingers)"))
+    for check, (bench, figure, unit) in TIMING.items():
+        for corner in corners:
+            found = runlog.read(pathlib.Path(run, "spec", bench, corner, "run.log"), (figure,), PredictionError)
+            results.append(held(check, corner, predicted(design, design_path, "predictions", corner, figure),
+                                found[figure], unit))
     return runlog.agreement(results, CHECKS, runlog.listed(pending, PREFIX, CHECKS, PredictionError), PREFIX, pending)
 
 

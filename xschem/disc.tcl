@@ -5,9 +5,9 @@ array set disc {
   mpb_w 1  mpb_l 2
   mpt_w 4  mpt_l 2  mpt_nf 4
   mp1_w 16  mp1_l 0.7  mp1_nf 16
-  mn3_w 8  mn3_l 4  mn3_nf 8
+  mn3_w 4  mn3_l 1  mn3_nf 4
   mp5_w 1  mp5_l 2  mp5_nf 1
-  mn5_w 1  mn5_l 0.5  mn5_nf 1
+  mn5_w 2  mn5_l 0.5  mn5_nf 2
   mp6_w 1  mp6_l 0.15
   mn6_w 0.42  mn6_l 0.15
 }

@@ -1,4 +1,4 @@
-"""Layout of afe, the pixel channel's top cell: the csa, mirrored, and the disc to its right (trimdac follows).
+"""Layout of afe, the pixel channel's top cell: the csa and the disc, both mirrored, side by side (trimdac follows).
 
 Every port of afe is a label on metal in this top cell (architecture 3.4): csa_out is the csa's output
 track, so benches can probe it under a layout fault. The csa is mirrored so that its out track, which
@@ -33,10 +33,13 @@ def draw(layout, csa_cell, csa_tracks, disc_cell, disc_tracks):
     cell.insert(kdb.DCellInstArray(csa_cell.cell_index(), mirror))
     csa_tracks = {net: mirror * track for net, track in csa_tracks.items()}
 
-    # disc beside the csa, vss on vss
-    dx = snap(box.right + GAP - disc_cell.dbbox().left)
+    # disc mirrored in place beside the csa, vss on vss: its input pair, on the disc's right, faces csa out
+    disc_box = disc_cell.dbbox()
+    flip = kdb.DTrans(kdb.DTrans.M90, kdb.DVector(disc_box.left + disc_box.right, 0))
+    disc_tracks = {net: flip * track for net, track in disc_tracks.items()}
+    dx = snap(box.right + GAP - disc_box.left)
     dy = snap(csa_tracks["vss"].center().y - disc_tracks["vss"].center().y)
-    cell.insert(kdb.CellInstArray(disc_cell.cell_index(), kdb.Trans(kdb.Vector(round(dx * 1000), round(dy * 1000)))))
+    cell.insert(kdb.DCellInstArray(disc_cell.cell_index(), kdb.DTrans(kdb.DVector(dx, dy)) * flip))
     tracks = {"csa": csa_tracks, "disc": {net: track.moved(dx, dy) for net, track in disc_tracks.items()}}
 
     # joins: along the csa's track into the gap, then up or down to the disc's

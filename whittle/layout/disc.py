@@ -1,10 +1,11 @@
 """Layout of disc, the discriminator, from the sizes in xschem/disc.tcl.
 
-The devices and nets are those of xschem/disc.sch. nfets sit in one row below the met1 channel, with the
-MN3/MN4 mirror side by side. pfets sit above it in two nwells: vdd for the bias, tail and output
-devices, tail for the input pair. The pair is drawn in common centroid as MP1A MP2A MP2B MP1B, four equal
-halves of mp1_nf/2 fingers with a dummy gate at both ends of each, so that every half sees the same
-neighbours. The schematic keeps one MP1 and one MP2, and LVS merges the halves.
+The devices and nets are those of xschem/disc.sch. nfets sit in one row below the met1 channel, pfets
+above it in two nwells: vdd for the output, bias and tail devices on the left, tail for the input pair on
+the right. The gain stage and the inverter sit under their pmos partners, so that drive stays short, and
+the MN3/MN4 mirror lies toward the pair, side by side. The pair is drawn in common centroid as MP1A MP2A
+MP2B MP1B, four equal halves of mp1_nf/2 fingers with a dummy gate at both ends of each, so that every
+half sees the same neighbours. The schematic keeps one MP1 and one MP2, and LVS merges the halves.
 """
 
 from __future__ import annotations
@@ -20,14 +21,14 @@ PORTS = ["vdd", "vss", "in", "vth", "out", "idisc", "load_in", "load_vth"]
 
 # name, kind, size key, fingers key (None: one finger), d, g, s, b
 DEVICES = [
-    ("MN3", "nfet", "mn3", "mn3_nf", "load_in", "load_in", "vss", "vss"),
-    ("MN4", "nfet", "mn3", "mn3_nf", "load_vth", "load_in", "vss", "vss"),
-    ("MN5", "nfet", "mn5", "mn5_nf", "drive", "load_vth", "vss", "vss"),
     ("MN6", "nfet", "mn6", None, "out", "drive", "vss", "vss"),
+    ("MN5", "nfet", "mn5", "mn5_nf", "drive", "load_vth", "vss", "vss"),
+    ("MN4", "nfet", "mn3", "mn3_nf", "load_vth", "load_in", "vss", "vss"),
+    ("MN3", "nfet", "mn3", "mn3_nf", "load_in", "load_in", "vss", "vss"),
+    ("MP6", "pfet", "mp6", None, "out", "drive", "vdd", "vdd"),
+    ("MP5", "pfet", "mp5", "mp5_nf", "drive", "idisc", "vdd", "vdd"),
     ("MPB", "pfet", "mpb", None, "idisc", "idisc", "vdd", "vdd"),
     ("MPT", "pfet", "mpt", "mpt_nf", "tail", "idisc", "vdd", "vdd"),
-    ("MP5", "pfet", "mp5", "mp5_nf", "drive", "idisc", "vdd", "vdd"),
-    ("MP6", "pfet", "mp6", None, "out", "drive", "vdd", "vdd"),
     ("MP1", "pfet_lvt", "mp1", "mp1_nf", "load_in", "in", "tail", "tail"),
     ("MP2", "pfet_lvt", "mp1", "mp1_nf", "load_vth", "vth", "tail", "tail"),
 ]
@@ -35,8 +36,9 @@ DEVICES = [
 PAIR = [("MP1A", "MP1"), ("MP2A", "MP2"), ("MP2B", "MP2"), ("MP1B", "MP1")]
 DUMMIES = 1
 # tracks from the n row up. in sits four tracks above vss, as the csa's out does, so that afe joins the
-# two with straight met1. in and vth are neighbours, as are load_in and load_vth.
-ORDER = ["vss", "load_in", "load_vth", "drive", "in", "vth", "out", "tail", "idisc", "vdd"]
+# two with straight met1. Its neighbours are the quiet bias idisc and vth, which keep the load nodes' and
+# drive's swings off csa_out.
+ORDER = ["vss", "load_in", "load_vth", "idisc", "in", "vth", "drive", "out", "tail", "vdd"]
 
 
 def devices(path=PARAMS):
@@ -65,5 +67,5 @@ def draw(layout, path=PARAMS):
     n_row = [d for d in found if d.kind.startswith("n")]
     vdd = [d for d in found if d.well == "vdd"]
     pair = [next(d for d in found if d.name == name) for name, _ in PAIR]
-    cell, tracks = channel.place(layout, "disc", n_row, [pair, vdd], [], ORDER, PORTS)
+    cell, tracks = channel.place(layout, "disc", n_row, [vdd, pair], [], ORDER, PORTS)
     return cell, tracks, found

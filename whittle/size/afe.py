@@ -99,6 +99,10 @@ class Spec:
     offset_share: float
     disc_jitter_share: float
     disc_power_share: float
+    threshold_share: float = 0.0
+    decision_spread: float = 0.0
+    disc_wiring: dict = dataclasses.field(default_factory=dict)  # F on the disc's load_in, load_vth and drive
+    dac_drain: float = 0.0  # F of the trim DAC's drains on each of the disc's load nodes
     out_of_reach: tuple = ()
     core_range: tuple = ()  # (least, greatest) supply power of any mismatch sample at tt, W
 
@@ -140,7 +144,11 @@ def read_spec(path):
     core_range = (number("shares", "core_range_low_uw") * 1e-6, number("shares", "core_range_high_uw") * 1e-6)
     if core_range[0] >= core_range[1]:
         raise SizeError(f"{path}: field shares.core_range_low_uw must lie under shares.core_range_high_uw")
-    return dataclasses.replace(spec, out_of_reach=tuple(reach), core_range=core_range)
+    disc_wiring = {key: number("wiring", f"disc_{key}") * 1e-15 for key in ("load_in_ff", "load_vth_ff", "drive_ff")}
+    return dataclasses.replace(spec, out_of_reach=tuple(reach), core_range=core_range,
+                               threshold_share=number("shares", "threshold_e"),
+                               decision_spread=number("shares", "decision_spread"), disc_wiring=disc_wiring,
+                               dac_drain=number("load", "dac_drain_ff") * 1e-15)
 
 
 def read_limits(path):
@@ -448,8 +456,8 @@ class Share:
 
 SHARE_NAMES = ("sensitivity", "enc", "csa_jitter", "baseline", "core_current", "core_range_high", "core_range_low",
                "csa_power", "tot_10fc")
-DISC_SHARE_NAMES = ("disc_offset", "disc_jitter", "disc_input", "disc_power", "disc_delay", "disc_gain",
-                    "disc_headroom")
+DISC_SHARE_NAMES = ("channel_jitter", "disc_offset", "threshold_sigma", "disc_jitter", "disc_decision", "disc_pole",
+                    "disc_input", "disc_power", "disc_gain", "disc_headroom")
 
 
 def shares(spec, rows):
@@ -764,7 +772,7 @@ def combined(predictions, disc_predictions):
     for corner, csa in predictions.items():
         disc = disc_predictions[corner]
         found[corner] = {**csa, **disc, "power_uw": csa["csa_power_uw"] + disc["disc_power_uw"],
-                         "jitter_ps": math.hypot(csa["csa_jitter_ps"], disc["disc_jitter_ps"])}
+                         "jitter_ps": disc["channel_jitter_ps"]}
         found[corner].pop("points")
     return found
 

@@ -398,6 +398,103 @@ kit also moves the plate's edge (sw_cap_mim_dw, 0.15 um typical, 0.245 um high a
 side as short as CF's that adds 8 % at either corner. Both figures of the window still hold, and the
 sizing's miss stands on signoff/pending as whittle:size:mim_corners.
 
+## The ringing after a pulse
+
+After a 2 fC pulse csa_out falls back through its baseline, undershoots and comes back once more
+before it settles (doc/jitter.md gives the figures on the extracted afe). The ringing belongs to the
+Krummenacher network's DC loop, the loop that holds csa_out at vbl and discharges CF. csa_out drives
+MNK1's gate, the pair splits MNKT's tail current, and the network returns MPK4's copy of MNK1's
+current, less MNK2's current, into in. The core turns that current back into csa_out through CF. Below
+the pole of the mirror's gate km both halves of the pair act, and the loop is the pair's
+transconductance (MNK1's gm) integrating on CF. Above that pole only MNK2's half is left, so the
+loop's gain halves, and the mirror lags by up to about 19 degrees between the pole and the octave
+above it. The tail node kt and the core's own loop around CF add their lag near the crossover.
+
+The bias loops take no part. vcn and vcp follow csa_out by 1 to 2 mV, but with each held by 1 uF at ss
+the undershoot moved from 34.3 to 35.1 mV and the ring's period from 702 to 696 ns. inp moves by less
+than 0.7 mV and iref by less than 0.01 mV once the pulse has passed.
+
+### The runs
+
+The runs are scratch runs of the committed schematic netlist (cells/afe.spice) at commit 56a44b3,
+decks in the form of benches/pulse.sp. They keep its sources (vdd 1.8 V, iref 2 uA, vbl 0.6 V, idisc
+0.5 uA, the 100 fF detector and vth parked at 1.2 V) and put one 2 fC pulse of 1 ns at 20 ns into a
+transient of 2 us. Each ran in its own folder with one thread through whittle/spice.py, with the
+corner's model lines and temperature from whittle/kit.py. The extracted afe was not run.
+
+- The transient at each corner. A damped sine fitted to csa_out from the undershoot's minimum to 1.2
+  us gives the ring's period, its decay time and its damping ratio.
+- The loop gain at each corner. A copy of the netlist puts MNK1's gate on a node of its own, fed from
+  csa_out through a 0 V source, so the operating point is the design's. Two .ac runs inject a voltage
+  in that source and a current into csa_out, and the loop gain is (Tv Ti - 1)/(Tv + Ti + 2) from the
+  two (Middlebrook's method). MNK1's gate draws no current, so the voltage injection alone crosses
+  within 7 % of the same frequency.
+- Four checks on copies of the netlist. The bias lines held (above), a 0.2 fC pulse at tt, ss and ff,
+  100 fF more on km at ss, and MPK3 and MPK4 at 1 um by 1 um at ss.
+
+### Figures
+
+Times count from the start of the pulse. The pole of km is MPK3's gm over the gate capacitance of MPK3
+and MPK4, from the .op.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| peak of csa_out over the baseline (mV) | 226.4 | 174.0 | 290.4 | 226.0 | 225.6 |
+| back through the baseline (ns) | 99 | 127 | 78 | 89 | 112 |
+| undershoot (mV) | 55.5 | 34.3 | 84.4 | 52.7 | 58.0 |
+| time of the undershoot (ns) | 139 | 189 | 104 | 123 | 159 |
+| csa_out over the baseline 500 ns after the pulse (mV) | 1.08 | 1.55 | 0.24 | 0.43 | 2.43 |
+| within 0.1 mV of the baseline from (ns) | 673 | 824 | 552 | 593 | 769 |
+| period of the ring (ns) | 477 | 702 | 329 | 432 | 529 |
+| decay time of the ring (ns) | 92 | 116 | 75 | 80 | 104 |
+| damping ratio of the fit | 0.64 | 0.69 | 0.57 | 0.65 | 0.63 |
+| MNKT's tail current (nA) | 41.4 | 34.9 | 51.7 | 47.4 | 36.1 |
+| pole of km (MHz) | 0.55 | 0.46 | 0.74 | 0.61 | 0.49 |
+| loop gain at 100 kHz | 76.5 | 46.7 | 134.4 | 86.7 | 67.1 |
+| crossover of the loop (MHz) | 3.50 | 2.26 | 5.86 | 3.94 | 3.09 |
+| phase margin (degrees) | 54.3 | 55.8 | 49.4 | 54.6 | 53.8 |
+
+The crossover follows the tail current and CF's corner. At ff the pair's larger current meets the low
+MIM and crosses at 5.9 MHz, nearest the lag of kt and the core, so the margin is least and the
+undershoot deepest (29 % of the peak). At ss the smaller current meets the high MIM, and the ring is
+the slowest and lasts the longest, though its margin is the best. Of the 34 degrees that the loop
+loses beyond the integrator at ss, the mirror's lag at the crossover takes about 11 by hand from the
+pole of km, and kt and the core take the rest.
+
+A 0.2 fC pulse keeps the pair in its linear range. It undershoots by 15, 14 and 20 % of its peak at
+tt, ss and ff, and its second lobe stays within 0.03 mV. The 2 fC pulse overdrives the pair. kt
+follows csa_out up by 150 mV at tt and 103 mV at ss, and km falls by 20 to 24 mV as the mirror takes
+the whole tail current. km comes back slowly, still 13 mV low 180 ns after the pulse at ss, so the
+mirror keeps feeding in after csa_out has crossed its baseline. That deepens the undershoot to 20 to
+29 % of the peak and gives the second lobe.
+
+The figures on the extracted afe are larger. doc/jitter.md gives an undershoot of 42 mV at 200 ns at
+ss, and the jitter bench's residue_mv, the part of a pulse left 500 ns later, reads 2.4 to 3.4 mV
+against 0.2 to 2.4 mV here. We did not trace that difference.
+
+### What it means for the jitter bench
+
+The jitter bench spaces its pulses 500 ns apart. Each pulse then starts on the second lobe of the one
+before, 0.2 to 2.4 mV over the baseline in the schematic. The lobe scales with the pulse, and the
+noise sources add to it without changing it, so every counted pulse starts on the same lobe once two
+have passed. It shifts the mean crossing by its height over the slope, and adds nothing to the spread.
+At ss on the extracted afe that is 3.31 mV over 18.39 mV/ns, about 0.18 ns (the sign-off run of
+doc/jitter.md). A spacing that let csa_out settle within 0.1 mV at every corner would need about 850
+ns, 1.7 times the pulses' transient. The plan's 150 ns would land in the undershoot.
+
+### What would damp it
+
+From the loop gain, the margin would rise with the crossover further below the lag of kt and the core.
+That means less of the pair's gm on CF, through a smaller tail current, which lengthens the time over
+threshold, or a larger CF, which lowers the gain. A lighter tail node would do the same, through a
+smaller pair, which widens the baseline's spread. None of these was tried here. Two scratch runs at ss
+show that the mirror's pole shapes the ring but does not cure it. With 100 fF more on km the
+undershoot fell to 20.1 mV and the second lobe went away, but the return slowed, 4.1 mV under the
+baseline 500 ns after the pulse and within 0.1 mV only 1.43 us after it. With MPK3 and MPK4 at 1 um by
+1 um, a sixteenth of their gate area, the mirror's pole moved far up, and the ring came faster and
+less damped, a period of 202 ns and a damping ratio of 0.34, though it settled within 0.1 mV after 498
+ns. Neither change is in the design.
+
 ## Signed-off figures (extracted RC netlist of afe)
 
 From `signoff run signoff/afe.toml` on the design files of the commit that brings this text, with the
@@ -435,3 +532,10 @@ fails DRC (2,470 of ct.2 in the KLayout deck); stale_netlist fails the rebuilt c
 The layout is far wider than the stretch goal. CC (14.2 um square), CN and CP (12.1 um square each) and
 the 27 fingers of MN1 and 36 of MP1 lie in one row each, and the long bias devices too. Folding them is
 left to the channel's layout issue.
+
+The disc of issue 22 (doc/disc.md) changed the disc's layout and not the csa, but the extraction
+numbers the devices anew, so the mismatch samples draw anew. Its sign-off run gives ENC 140.0, 173.4 and
+109.9 e- at tt, ss and ff, noise over slope 97.1, 104.6 and 87.9 ps, csa_baseline 210.3, 259.7 and 171.2
+e-, a supply of 22.5 to 28.2 uW over the 40 samples at tt and a sigma/mean of 0.0562. The extraction
+holds 40.7 fF on csa_out. Two other disc layouts of that change drew a sample at 30.19 uW (csa_core_range)
+and a baseline of 296.7 e- at ss (csa_baseline) from the same csa.
