@@ -81,11 +81,13 @@ Time budget: 60 minutes on 2 cores, the specification's bound, and each change k
 |---|---|---|---|---|---|
 | b38477f | 2642 s | 400 s (365 tests) | 1642 s | 185 s | 415 s |
 | 70705e5 | 3298 s | 366 s (368 tests) | 2341 s | 214 s | 377 s |
+| 482e506 | 2714 s | 313 s (387 tests) | 1920 s | 139 s | 342 s |
 
-The two runs built the same design and gave the same figures. The spec check, most of it the 120
+The first two runs built the same design and gave the same figures. The spec check, most of it the 120
 mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
 the extracted netlist, took 1559 to 2341 s on this machine for the same benches. The rest holds the
 tables, the sizing, the views, DRC, LVS, extraction and the project's two checks. The run of 70705e5
 passed 50 minutes by 5 minutes, with the spec check at its slowest, and stayed inside the
-specification's 60. The offset bench's ramps are the place to win time back, which the trim bench
-must share (architecture section 9).
+specification's 60. At 482e506 the jitter bench takes its noise step from csa_out's band, 6.25 ns on the
+extracted afe where it held 4 ns, and the whole run took 45 minutes. The offset bench's ramps are the place to win more time back, which the trim
+bench must share (architecture section 9).

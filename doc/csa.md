@@ -458,7 +458,7 @@ The crossover follows the tail current and CF's corner. At ff the pair's larger 
 MIM and crosses at 5.9 MHz, nearest the lag of kt and the core, so the margin is least and the
 undershoot deepest (29 % of the peak). At ss the smaller current meets the high MIM, and the ring is
 the slowest and lasts the longest, though its margin is the best. Of the 34 degrees that the loop
-loses beyond the integrator at ss, the mirror's lag at the crossover takes about 11 by hand from the
+loses beyond the integrator at ss, the mirror's lag at the crossover takes about 11, estimated from the
 pole of km, and kt and the core take the rest.
 
 A 0.2 fC pulse keeps the pair in its linear range. It undershoots by 15, 14 and 20 % of its peak at
