@@ -5,14 +5,15 @@ This is the project's one review table. It holds the findings of the plan's revi
 the two cases of the second review (issue 5), the second round of the plan's review, held after the
 csa was signed off (DR-13 to DR-18), a case that the jitter bench brought up (case 3, issue 11), and
 the third round of the plan's review, held after the jitter bench measured the channel, on the disc's
-timing and the order of the remaining work (DR-19 to DR-23). Each row gives the failing case, how
+timing and the order of the remaining work (DR-19 to DR-23), and the fourth round, on the trim DAC, the
+floorplan, the trim bench and the CI budget (DR-24 to DR-30). Each row gives the failing case, how
 serious it is, what the project did about it, and the test or run that shows the fix holds. A row whose
 part is not built yet names the part that will build it.
 
 We grade severity by what the case would do to a signed-off channel. A high case lets a row pass
 while the channel fails, or lets a planted fault go uncaught. A medium case costs a check its budget,
 mispredicts a size or stops a run. A low case blocks the flow without a wrong figure. The plan's
-review grades DR-13 to DR-23 itself, and we keep its grades.
+review grades DR-13 to DR-30 itself, and we keep its grades.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +34,10 @@ review grades DR-13 to DR-23 itself, and we keep its grades.
    * - DR-2
      - high
      - The DAC rows had mismatch samples but no corners, so they ran at tt alone.
-     - The locked rows dac_dnl and dac_monotonic list all five corners. The dac bench is not built yet.
-       The trim DAC's part will build it.
-     - signoff's lock check holds the rows. The dac bench's spec log, with the trim DAC.
+     - The locked rows dac_dnl and dac_monotonic list all five corners, and the dac bench
+       (benches/dac.sp) runs on the extracted trimdac at each of them with 40 samples (doc/trimdac.md).
+     - signoff's lock check holds the rows. The spec check of ``signoff run signoff/afe.toml`` runs the
+       dac bench 200 times, 40 samples at each of the five corners (doc/trimdac.md).
    * - DR-3
      - high
      - Benches that probe inner nets give void runs under a layout fault, so no such fault is caught.
@@ -65,9 +67,11 @@ review grades DR-13 to DR-23 itself, and we keep its grades.
    * - DR-6
      - high
      - A trim DAC that feeds one load cannot trim the samples whose offset lies on the other side.
-     - Each bit steers its current to one load or the other, so I(outp) - I(outn) = (2 code - 15) Iu.
-       Not built yet. The trim DAC's part will build it.
-     - The dac bench, with codes 7 and 8 on both sides of zero.
+     - Each bit steers its current to one load or the other, so I(outp) - I(outn) = (2 code - 15) Iu
+       (xschem/trimdac.sch, doc/trimdac.md).
+     - ``tests/test_dac_bench.py``, whose ideal stand-in gives +Iu from each output's side and
+       +15 Iu at code 15, and ``tests/test_trimdac_size.py::test_predicted_step_against_the_disc_at_tt_and_ff``,
+       where codes 7 and 8 put the disc's trip 0.8 mV under and 1.2 mV over its input (doc/trimdac.md).
    * - DR-7
      - high
      - Only the csa had RC extraction, so the channel rows never ran on resistors.
@@ -237,6 +241,72 @@ review grades DR-13 to DR-23 itself, and we keep its grades.
        README and keeps .ci/run under 50 minutes, and issue 22 writes its own.
      - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone in each issue's closing run, with its time
        in the README. The scratch runs of doc/csa.md for the ringing.
+   * - DR-24
+     - high
+     - The benches of the plan's items 9 to 12 did not fit CI. A trim bench of three ramps a sample, the
+       disc_input_shrunk fault repeating the threshold row and the dac bench would add about 50 minutes on
+       2 cores to a run that takes 27 minutes on quiet cores.
+     - Partly covered. The plan's section 9 now budgets CI part by part. This issue adds the dac bench,
+       200 DC runs and as many again for the dac_msb_halved fault, and measures its cost and the whole
+       run on 2 quiet cores (README). The trim bench's issue shares the offset bench's runs.
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with its split in the README, at each of
+       the plan's items 9 to 12.
+   * - DR-25
+     - high
+     - The plan claimed the jitter row with no condition on the offset, so the trim bench that follows
+       could no longer buy matched area on csa_out or the disc's nodes without failing a gating row.
+     - Not covered yet. The issue that claims the jitter row on the compact channel (the plan's item 11)
+       sizes the disc's decision and offset together and claims the row only with the untrimmed
+       threshold share held.
+     - The floorplan's sign-off run, jitter and threshold_untrimmed at tt, ss and ff from one run.
+   * - DR-26
+     - medium
+     - The trip moves by 2 Iu / gm a code, and the pair's gm rises by 1.2 from ss to ff while the offset in
+       mV does not, so a span of +-2.7 sigma at ss covers about +-2.25 sigma at ff and about one sample in
+       40 clips there.
+     - trimdac mirrors a reference port of its own, itrim. The plan's fix drives it with a current
+       proportional to absolute temperature, which falls at cold where gm rises: the LSB would shrink by
+       0.54 from ss to ff instead of 0.84, and about 5 samples of 40 would clip at ff. The benches drive
+       itrim with a constant current instead, and the sizing holds the clipping with a share of its
+       own, at most one sample of the row's 40 expected past the span at tt, ss and ff (0.83 at ff).
+       doc/trimdac.md gives the arithmetic.
+     - ``tests/test_trimdac_size.py::test_predicted_step_against_the_disc_at_tt_and_ff``: the committed
+       disc with the committed trimdac on its loads moves its trip by 1.970 and 1.800 mV a code at tt and
+       ff, against 1.957 and 1.751 predicted. The trim bench judges the span at tt, ss and ff (the plan's
+       item 12).
+   * - DR-27
+     - high
+     - A switch with its gate at a rail is in triode at the disc's loads, so each bit's whole net, the
+       units' drains and the array's wiring, lands on load_in or load_vth, 10 to 25 fF a side, against the
+       3 fF counted.
+     - Each bit's switch pair sits on a cascode, MC0 to MC3 with their gates at ground, which the sizing
+       holds saturated 0.21 V or more above the load at every corner (doc/trimdac.md). The units' nets
+       stay behind the cascodes.
+     - The capacitance into outp and outn of the extracted trimdac at codes 0, 7, 8 and 15, an AC run
+       recorded in doc/trimdac.md, against the unit nets' extracted wiring. The extracted afe's
+       capacitance on load_in and load_vth comes with the placement (the plan's item 9, second part).
+   * - DR-28
+     - medium
+     - Room for the draw counted row by row left a correct relayout failing one gating row about one
+       time in five.
+     - One failure budget of 1 in 20 a relayout. The trim DAC's sizing holds the MSB step's DNL at 3.7
+       predicted sigmas inside the row at every corner and prints the room (spec trim.dnl_sigmas). The
+       CSA's mismatch rows get their room with the DAC's placement in afe (the plan's item 9).
+     - ``whittle size trimdac``'s report, dac_dnl at 0.491 LSB at ff for 3.7 sigmas, and the dac rows in
+       CI's sign-off run. The CSA's part with the placement.
+   * - DR-29
+     - low
+     - The CSA's 28 uW share cannot keep every sample of csa_core_range under 30 uW with room.
+     - Not covered yet. The CSA's power share becomes the lesser of 28 uW and what keeps the mean plus 3.5
+       sigma under 30 uW, with the placement (the plan's item 9).
+     - csa_core_range in CI, with the placement.
+   * - DR-30
+     - low
+     - A ramp window cut to the design's spread finds no crossing for the disc_input_shrunk fault's
+       offset, so the run is void and the fault is not caught.
+     - Not covered yet. The trim bench's issue (the plan's item 12) sizes each ramp's window to cover the
+       fault's offset.
+     - The fault in CI, failing threshold_dispersion with a figure.
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------

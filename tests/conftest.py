@@ -21,9 +21,9 @@ def tables(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def sizing_tables(tmp_path_factory):
-    """The three devices at tt on the lengths that the CSA's search draws from, for `whittle size`."""
+    """The four devices at tt on the lengths and source biases that the sizers draw from, for `whittle size`."""
     out = tmp_path_factory.mktemp("sizing_tables")
-    status = cli.main(["table", "--corners", "tt", "--lengths", "0.15,0.18,0.35,0.5,0.7,1,2,4", "--vsb", "0,0.2",
+    status = cli.main(["table", "--corners", "tt", "--lengths", "0.15,0.18,0.35,0.5,0.7,1,2,4", "--vsb", "0,0.2,0.6",
                        "--pairs", "100", "--out", str(out)])
     assert status == 0, "whittle table failed on the sizing grid"
     return out

@@ -10,7 +10,7 @@ import pytest
 
 from test_size import TIMING, size_cli, write_spec
 from whittle import kit, spice
-from whittle.size import afe, disc
+from whittle.size import disc, shared
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pixel_afe.toml"
@@ -23,17 +23,17 @@ PREDICTION = 0.25  # architecture section 1: predictions within 25 % of simulati
 def test_a_spec_without_a_disc_field_names_it(tmp_path, key):
     path = tmp_path / "spec.toml"
     path.write_text(re.sub(rf"(?m)^{key} = .*\n", "", SPEC.read_text()))
-    with pytest.raises(afe.SizeError, match=rf"\.{key} is missing"):
-        afe.read_spec(path)
+    with pytest.raises(shared.SizeError, match=rf"\.{key} is missing"):
+        shared.read_spec(path)
 
 
 def test_a_garbled_disc_field_names_itself(tmp_path):
-    with pytest.raises(afe.SizeError, match=re.escape("operating.idisc_ua = 'half' is not a positive number")):
-        afe.read_spec(write_spec(tmp_path, idisc_ua='"half"'))
+    with pytest.raises(shared.SizeError, match=re.escape("operating.idisc_ua = 'half' is not a positive number")):
+        shared.read_spec(write_spec(tmp_path, idisc_ua='"half"'))
 
 
 def test_the_reference_diode_sets_every_disc_branch():
-    spec = afe.read_spec(SPEC)
+    spec = shared.read_spec(SPEC)
     flow = disc.currents(spec, disc.Candidate(1.0, 12, (2, 4.0), 3, 2))
     assert flow["tail"] == pytest.approx(3 * spec.idisc)
     assert flow["stage"] == pytest.approx(2 * spec.idisc)
@@ -89,7 +89,7 @@ def disc_deck(corner, body):
     found = kit.corners()[corner]
     return "\n".join([f"* disc at {corner}", *kit.model_lines(found, mismatch="setseed" in body),
                       f".temp {found.temp:g}", (ROOT / "cells" / "disc.spice").read_text(),
-                      "Vdd vdd 0 1.8", f"Idisc idisc 0 {afe.read_spec(SPEC).idisc:g}", "Vin in 0 0.62",
+                      "Vdd vdd 0 1.8", f"Idisc idisc 0 {shared.read_spec(SPEC).idisc:g}", "Vin in 0 0.62",
                       "Vth vth 0 0.62", "X1 vdd 0 in vth out idisc load_in load_vth disc", body, ".end", ""])
 
 
@@ -126,7 +126,7 @@ def test_trip_points_are_read_from_every_sample_or_fail():
 
 
 def test_the_spec_reader_knows_every_disc_share():
-    assert tuple(share.name for share in disc.shares(afe.read_spec(SPEC))) == afe.DISC_SHARE_NAMES
+    assert tuple(share.name for share in disc.shares(shared.read_spec(SPEC))) == shared.DISC_SHARE_NAMES
 
 
 def test_nearness_judges_the_two_rows_together_in_steps_of_five_percent():
@@ -139,4 +139,4 @@ def test_nearness_judges_the_two_rows_together_in_steps_of_five_percent():
     # a candidate a step nearer than another wins whichever comes first
     nearer = (disc.nearness({"threshold_sigma": 0.8, "channel_jitter": 0.35}), 5.4, (1,), "nearer", {})
     farther = (disc.nearness({"threshold_sigma": 0.8, "channel_jitter": 0.3}), 5.4, (0,), "farther", {})
-    assert afe.nearest([nearer, farther])[3] == afe.nearest([farther, nearer])[3] == "nearer"
+    assert shared.nearest([nearer, farther])[3] == shared.nearest([farther, nearer])[3] == "nearer"

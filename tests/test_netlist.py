@@ -1,5 +1,6 @@
 """The committed netlists (cells/*.spice) have the form LVS and [[rebuilt]] need (DR-5)."""
 
+import math
 import pathlib
 import re
 
@@ -9,6 +10,7 @@ from whittle import params
 
 CELLS = {"csa": ["vdd", "vss", "in", "out", "iref", "vbl"],
          "disc": ["vdd", "vss", "in", "vth", "out", "idisc", "load_in", "load_vth"],
+         "trimdac": ["vdd", "vss", "itrim", "code0", "code1", "code2", "code3", "outp", "outn"],
          "afe": ["vdd", "vss", "in", "csa_out", "iref", "vbl", "vdd_disc", "vth", "idisc", "hit"]}
 
 
@@ -21,7 +23,7 @@ def test_netlist_form(name):
     assert "sch_path" not in text and "sym_path" not in text and "/work" not in text
 
 
-@pytest.mark.parametrize("cell, cards", [("csa", 23), ("disc", 10)])
+@pytest.mark.parametrize("cell, cards", [("csa", 23), ("disc", 10), ("trimdac", 25)])
 def test_netlist_carries_the_parameter_files_sizes(cell, cards):
     """Every W and L in cells/{cell}.spice is a value of xschem/{cell}.tcl (the layout draws the same file)."""
     values = params.read(f"xschem/{cell}.tcl", cell)
@@ -32,3 +34,76 @@ def test_netlist_carries_the_parameter_files_sizes(cell, cards):
     for name, l1, w1, w2, l2 in found:
         for value in (l1 or l2, w1 or w2):
             assert float(value) in numbers, f"{name}: {value} is not in xschem/{cell}.tcl"
+
+
+def trimdac_interface():
+    """{device: (model, parameter key, [d, g, s, b])} of the trim DAC's shared interface."""
+    devices = {"MUR": ("pfet", "mur", ["itrim", "itrim", "vdd", "vdd"])}
+    for bit in range(4):
+        devices |= {f"MU{bit}": ("pfet", f"mu{bit}", [f"unit{bit}", "itrim", "vdd", "vdd"]),
+                    f"MC{bit}": ("pfet", f"mc{bit}", [f"steer{bit}", "vss", f"unit{bit}", "vdd"]),
+                    f"MSP{bit}": ("nfet", "msw", [f"steer{bit}", f"code{bit}", "outp", "vss"]),
+                    f"MSN{bit}": ("nfet", "msw", [f"steer{bit}", f"ncode{bit}", "outn", "vss"]),
+                    f"MPI{bit}": ("pfet", "mpinv", [f"ncode{bit}", f"code{bit}", "vdd", "vdd"]),
+                    f"MNI{bit}": ("nfet", "mninv", [f"ncode{bit}", f"code{bit}", "vss", "vss"])}
+    return devices
+
+
+def interface_differences(text, values):
+    """How a trimdac netlist departs from the interface: devices missing or extra, on other nets, of another
+    model, or sized from another parameter key (a key without _nf has one finger)."""
+    cards = {}
+    for card in re.findall(r"(?m)^X\S+ .*", text.replace("\n+", " ")):
+        words = card.split()
+        sizes = dict(re.findall(r"\s(W|L|nf)=(\S+)", card))
+        cards[words[0][1:]] = (words[5] if len(words) > 5 else "", words[1:5], sizes)
+    differences = []
+    for name, (kind, key, nets) in trimdac_interface().items():
+        if name not in cards:
+            differences.append(f"{name} is missing")
+            continue
+        model, pins, sizes = cards.pop(name)
+        if model != f"sky130_fd_pr__{kind}_01v8":
+            differences.append(f"{name} is a {model or 'card without a model'}")
+        if pins != nets:
+            differences.append(f"{name} joins {' '.join(pins)}, not {' '.join(nets)}")
+        wanted = {"W": values[f"{key}_w"], "L": values[f"{key}_l"], "nf": values.get(f"{key}_nf", 1)}
+        for field, value in wanted.items():
+            try:
+                same = math.isclose(float(sizes.get(field, "")), value)
+            except ValueError:
+                same = False
+            if not same:
+                differences.append(f"{name}: {field}={sizes.get(field, '(none)')}, not {key}'s {value:g}")
+    return differences + [f"{name} is not in the interface" for name in cards]
+
+
+def test_trimdac_netlist_is_the_interface():
+    values = params.read("xschem/trimdac.tcl", "trimdac")
+    assert interface_differences(pathlib.Path("cells/trimdac.spice").read_text(), values) == []
+
+
+@pytest.mark.parametrize("change, difference", [
+    (lambda text: text.replace("XMSP2 steer2 code2 outp ", "XMSP2 steer2 code2 outn "),
+     "MSP2 joins steer2 code2 outn vss, not steer2 code2 outp vss"),
+    (lambda text: text.replace("XMC1 steer1 vss unit1 vdd sky130_fd_pr__pfet_01v8 ",
+                               "XMC1 steer1 vss unit1 vdd sky130_fd_pr__pfet_01v8_lvt "),
+     "MC1 is a sky130_fd_pr__pfet_01v8_lvt"),
+    (lambda text: re.sub(r"(?m)^XMNI3 .*\n(\+.*\n)*", "", text), "MNI3 is missing"),
+    (lambda text: re.sub(r"(?m)^(XMPI1 .*? W=)0\.84", r"\g<1>0.42", text), "MPI1: W=0.42, not mpinv's 0.84"),
+    (lambda text: re.sub(r"(?m)^(XMSN0 .*? nf=)1", r"\g<1>2", text), "MSN0: nf=2, not msw's 1"),
+    (lambda text: text.replace(".ends", "XMX outp outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1\n.ends"),
+     "MX is not in the interface"),
+])
+def test_a_departure_from_the_interface_is_seen(change, difference):
+    text = pathlib.Path("tests/cases/trimdac_sizes.spice").read_text()
+    values = params.read("tests/cases/trimdac_sizes.tcl", "trimdac")
+    assert interface_differences(text, values) == []
+    changed = change(text)
+    assert changed != text
+    assert interface_differences(changed, values) == [difference]
+
+
+def test_an_empty_netlist_misses_every_device():
+    found = interface_differences("", params.read("tests/cases/trimdac_sizes.tcl", "trimdac"))
+    assert found == [f"{name} is missing" for name in trimdac_interface()]

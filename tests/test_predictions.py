@@ -14,9 +14,15 @@ CASE = ROOT / "tests" / "cases" / "afe_inputs.spice"
 POWERS = (24.0, 25.0, 26.0, 27.0)
 NOISE = {"enc_e": 150.0, "csa_jitter_ps": 90.0}
 TIMING = {"disc_delay_ns": 21.0, "jitter_ps": 250.0}
+STEPS = (-0.12, 0.05, 0.1, -0.02)  # the MSB step's DNL of each dac sample, LSB
 ALL = tuple(kit.corners(LIMITS))
 SIZES = {"mn1_l": 0.15, "mn1_nf": 2, "mp1_l": 0.5, "mp1_nf": 1}
 INPUTS = {"MN1": (0.15, 2), "MP1": (0.5, 1)}
+
+
+def deviation(values):
+    mean = sum(values) / len(values)
+    return (sum((value - mean)**2 for value in values) / (len(values) - 1))**0.5
 
 
 def spread():
@@ -34,11 +40,16 @@ def gm(tmp_path_factory):
             for corner in predictions.CORNERS}
 
 
-def write_run(folder, powers=POWERS, noise_at=None):
+def write_run(folder, powers=POWERS, noise_at=None, steps=STEPS):
     for number, power in enumerate(powers, 1):
         path = folder / "spec" / "offset" / f"tt_sample_{number}" / "run.log"
         path.parent.mkdir(parents=True)
         path.write_text(f"Circuit: * offset\nbaseline_e = 1.2e+02\ncsa_power_uw = {power:.9e}\n")
+    for corner in predictions.CORNERS:
+        for number, step in enumerate(steps, 1):
+            path = folder / "spec" / "dac" / f"{corner}_sample_{number}" / "run.log"
+            path.parent.mkdir(parents=True)
+            path.write_text(f"Circuit: * dac\ndnl_lsb = 2.0e-01\ndnl_msb_lsb = {step:.9e}\n")
     for corner in predictions.CORNERS:
         figures = dict(NOISE, **(noise_at or {}).get(corner, {}))
         path = folder / "spec" / "noise" / corner / "run.log"
@@ -68,6 +79,9 @@ def write_design(path, gm, scale=None):
                                               for device, found in gm[corner].items()}
     design["predictions"]["tt"]["power_sigma"] = spread() * factor["core_current"]
     path.write_text(json.dumps(design))
+    dac = {"predictions": {corner: {"dnl_sigma_lsb": deviation(STEPS) * factor["dac_dnl"]}
+                           for corner in predictions.CORNERS}}
+    path.with_name("trimdac.json").write_text(json.dumps(dac))
     return path
 
 
@@ -79,7 +93,8 @@ def pending(folder, *keys):
 
 def report(tmp_path, design, listed=(), run=None):
     run = run or write_run(tmp_path / "run")
-    return predictions.report(run, design, pending(tmp_path, *listed), LIMITS, SPEC, tmp_path / "work")
+    return predictions.report(run, design, pending(tmp_path, *listed), LIMITS, SPEC, tmp_path / "work",
+                              design.with_name("trimdac.json"))
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
@@ -119,7 +134,7 @@ def test_every_check_passes_when_the_predictions_equal_the_run(gm, tmp_path):
     lines, agree = report(tmp_path, write_design(tmp_path / "afe.json", gm))
     assert agree, "\n".join(lines)
     assert sum(line.split()[2] == "pass" for line in lines[1:] if len(line.split()) > 2 and line.split()[1] in
-               ALL) == 1 + 3 + 3 + 6 + 5 + 5
+               ALL) == 1 + 3 + 3 + 6 + 5 + 5 + 3
 
 
 @pytest.mark.parametrize("check", predictions.CHECKS)
@@ -196,10 +211,29 @@ def test_a_missing_prediction_or_netlist_fails(gm, tmp_path):
 def test_the_command_prints_and_fails_on_disagreement(gm, tmp_path, capsys):
     run = write_run(tmp_path / "run")
     design = write_design(tmp_path / "afe.json", gm, {"enc": 0.7})
-    arguments = ["predictions", "--run", str(run), "--design", str(design), "--spec", str(SPEC), "--limits",
-                 str(LIMITS), "--pending", str(pending(tmp_path))]
+    arguments = ["predictions", "--run", str(run), "--design", str(design), "--dac-design",
+                 str(design.with_name("trimdac.json")), "--spec", str(SPEC), "--limits", str(LIMITS), "--pending",
+                 str(pending(tmp_path))]
     assert cli.main(arguments) == 1
     assert "enc fails at tt, ss, ff" in capsys.readouterr().out
     assert cli.main(arguments[:-1] + [str(pending(tmp_path, "whittle:predict:enc"))]) == 0
     assert cli.main(arguments[:2] + [str(tmp_path / "nowhere")] + arguments[3:]) == 2
     assert "fewer than two samples" in capsys.readouterr().err
+
+
+def test_a_missing_or_garbled_dac_sample_fails(gm, tmp_path):
+    design = write_design(tmp_path / "afe.json", gm)
+    with pytest.raises(predictions.PredictionError, match="dac bench has fewer than two samples at tt"):
+        report(tmp_path, design, run=write_run(tmp_path / "one", steps=(0.1,)))
+    run = write_run(tmp_path / "run")
+    (run / "spec" / "dac" / "ff_sample_2" / "run.log").write_text("dnl_lsb = 2.0e-01\n")
+    with pytest.raises(predictions.PredictionError, match="printed no dnl_msb_lsb"):
+        report(tmp_path, design, run=run)
+    (design.with_name("trimdac.json")).write_text("{")
+    with pytest.raises(predictions.PredictionError, match="not JSON"):
+        report(tmp_path, design, run=write_run(tmp_path / "again"))
+
+
+def test_the_dnl_spread_is_the_sample_sigma_of_the_msb_step(tmp_path):
+    run = write_run(tmp_path / "run", steps=(0.3, -0.3))
+    assert predictions.dnl_spread(run, "ss") == (pytest.approx(0.3 * 2**0.5), 2)

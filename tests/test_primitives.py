@@ -217,3 +217,106 @@ def test_garbled_input_of_the_other_primitives_names_the_argument(cell):
         prim.wire(cell, "met1", [(0, 0), (1, 0)], 0.12)
     with pytest.raises(ValueError, match="bottom="):
         prim.via_stack(cell, kdb.DBox(0, 0, 1, 1), "met3", "met1")
+
+
+def nets_of(cell):
+    """A connectivity extractor over the cell's conductors: source/drain diffusion (diff outside the gates),
+    poly, li1, met1 and met2 through their cuts."""
+    layout = cell.layout()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    drawn = {name: l2n.make_layer(layout.layer(*prim.LAYERS[name]), name)
+             for name in ("diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2")}
+    sd = drawn["diff"] - drawn["poly"]
+    l2n.register(sd, "sd")
+    conductors = [sd, drawn["poly"], drawn["li1"], drawn["met1"], drawn["met2"]]
+    for layer in conductors + [drawn["licon"], drawn["mcon"], drawn["via"]]:
+        l2n.connect(layer)
+    for a, b in ((sd, "licon"), (drawn["poly"], "licon"), (drawn["li1"], "licon"), (drawn["li1"], "mcon"),
+                 (drawn["met1"], "mcon"), (drawn["met1"], "via"), (drawn["met2"], "via")):
+        l2n.connect(a, drawn[b])
+    l2n.extract_netlist()
+    layers = {"sd": sd, "poly": drawn["poly"], "met1": drawn["met1"]}
+
+    def net(layer, point):
+        found = l2n.probe_net(layers[layer], point)
+        assert found is not None, f"nothing on {layer} at {point}"
+        return found.cluster_id
+
+    return net
+
+
+def test_a_row_of_units_has_a_drain_pin_per_unit_and_every_dummy_on_the_source(cell):
+    row = prim.mos_row(cell, "pfet", 1, 0.5, ["a", "b", None, "a"], unit_nf=4)
+    assert [d is None for d in row.drains] == [False, False, True, False]
+    assert [len(g) for g in row.unit_gates] == [4, 4, 4, 4]
+    assert len(row.dummy_gates) == 2 + 4
+    assert len(channels(cell)) == 4 * 4 + 2
+    net = nets_of(cell)
+    source, gate = net("met1", row.pins["s"].center()), net("met1", row.pins["g"].center())
+    drains = [net("met1", d.center()) for d in row.drains if d is not None]
+    assert len({source, gate, *drains}) == 5  # units a and a are joined by the caller, not the row
+    for unit, name in zip(row.unit_gates, row.units):
+        for gate_box in unit:
+            assert net("poly", gate_box.center()) == (source if name is None else gate)
+    for gate_box in row.dummy_gates:
+        assert net("poly", gate_box.center()) == source
+        for side in (-1, 1):  # the diffusion beside a dummy gate is a source or tied to one
+            point = kdb.DPoint(gate_box.center().x + side * (gate_box.width() / 2 + 0.1), gate_box.center().y)
+            assert net("sd", point) == source
+    for strap, unit in zip(row.drains, row.unit_gates):
+        if strap is not None:
+            middle = kdb.DPoint((unit[0].right + unit[1].left) / 2, unit[0].center().y)
+            assert net("sd", middle) == net("met1", strap.center())
+
+
+def test_a_row_of_dummies_alone_has_no_gate_bar_and_one_net(cell):
+    row = prim.mos_row(cell, "pfet", 0.42, 0.15, [None, None, None], unit_nf=2)
+    assert row.pins["g"] is None and row.drains == [None] * 3
+    assert len(row.dummy_gates) == len(channels(cell)) == 3 * 2 + 2
+    net = nets_of(cell)
+    source = net("met1", row.pins["s"].center())
+    assert all(net("poly", g.center()) == source for g in row.dummy_gates)
+
+
+@pytest.mark.parametrize("units, unit_nf", [(["a", "b"], 2), (["a", None, "b"], 2), ([None, "a", None], 4),
+                                            (["a", "a", None, None, "b"], 2)])
+def test_a_row_of_units_keeps_width_and_spacing(units, unit_nf, cell):
+    row = prim.mos_row(cell, "pfet", 0.42, 0.15, units, unit_nf=unit_nf)
+    prim.guard_ring(cell, "n", row.bbox.enlarged(0.3, 0.3))
+    for layer, (width, space) in SPACING.items():
+        shapes = region(cell, layer)
+        assert shapes.width_check(width).is_empty(), layer
+        assert shapes.space_check(space).is_empty(), layer
+    poly_contacts = region(cell, "licon") & region(cell, "poly")
+    assert poly_contacts.separation_check(region(cell, "diff"), 235).is_empty()  # licon.9 + psdm.5a
+    assert region(cell, "npc").enclosing_check(poly_contacts, 100).is_empty()
+    # each unit's drain strap is a met1 shape of its own, none touching the source strap or the gate bar
+    met1 = region(cell, "met1")
+    for strap in row.drains:
+        if strap is not None:
+            [own] = met1.interacting(kdb.Region(um(strap))).each()
+            assert not kdb.Region(own).interacting(kdb.Region(um(row.pins["s"]))).count()
+            assert not kdb.Region(own).interacting(kdb.Region(um(row.pins["g"]))).count()
+
+
+def test_units_of_a_row_sit_at_one_pitch_on_the_grid(cell):
+    row = prim.mos_row(cell, "pfet_lvt", 1.005, 0.355, ["a", "b", None, "c", "d"], unit_nf=2, x=0.115, y=-0.035)
+    lefts = [unit[0].left for unit in row.unit_gates]
+    assert len({round(b - a, 3) for a, b in zip(lefts, lefts[1:])}) == 1
+    assert round(lefts[1] - lefts[0], 3) == round(2 * (0.355 + 0.28), 3)
+    assert prim.off_grid(cell) == []
+
+
+@pytest.mark.parametrize("args, word", [
+    (dict(units=["a"], unit_nf=3), "unit_nf="),
+    (dict(units=["a"], unit_nf=0), "unit_nf="),
+    (dict(units=[]), "units="),
+    (dict(units="ab"), "units="),
+    (dict(units=["a", ""]), "units="),
+    (dict(units=["a"] * 101), "units="),
+    (dict(units=["a"], dummies=-1), "dummies="),
+])
+def test_garbled_row_input_names_the_argument(args, word, cell):
+    with pytest.raises(ValueError, match=word):
+        prim.mos_row(cell, "pfet", 1, 0.5, **args)
+    assert all(cell.shapes(index).is_empty() for index in cell.layout().layer_indexes())

@@ -1,16 +1,19 @@
 """Schematics are drawn as circuits: their wires give the committed netlists, and only ports and the long
-bias nets are joined by name (issue 8). The drawing reader is held against xschem's own netlister."""
+bias nets are joined by name (issue 8). The drawing reader is held against xschem's own netlister, and the
+pictures in doc/ must parse as XML."""
 
 import os
 import pathlib
 import re
 import subprocess
+import xml.dom.minidom
+from xml.parsers.expat import ExpatError
 
 import pytest
 
 from whittle import schematic
 
-BIAS_NETS = {"csa": {"vcn", "vcp", "vgr", "kx"}, "disc": set(), "afe": set()}
+BIAS_NETS = {"csa": {"vcn", "vcp", "vgr", "kx"}, "disc": set(), "trimdac": set(), "afe": set()}
 
 
 def joined_by_name(drawing, bias):
@@ -126,3 +129,29 @@ def test_without_the_kit_the_symbols_are_not_found(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(schematic.SchematicError, match="PDK_ROOT is not set"):
         schematic.read("xschem/csa.sch")
+
+
+def unreadable(pictures):
+    """The pictures that are not well-formed XML, each with the parser's reason."""
+    failed = []
+    for path in pictures:
+        try:
+            xml.dom.minidom.parse(str(path))
+        except (ExpatError, OSError) as error:
+            failed.append(f"{path}: {error}")
+    return failed
+
+
+def test_committed_pictures_are_well_formed_xml():
+    pictures = sorted(pathlib.Path("doc").glob("*.svg"))
+    assert {f"doc/{cell}_schematic.svg" for cell in BIAS_NETS} <= {path.as_posix() for path in pictures}
+    assert unreadable(pictures) == []
+
+
+def test_a_double_hyphen_in_the_header_is_caught(tmp_path):
+    """The pictures as first committed: an XML comment must not hold "--"."""
+    pictures = [pathlib.Path("doc/disc_schematic.svg"), pathlib.Path("tests/cases/double_hyphen.svg"),
+                tmp_path / "none.svg"]
+    assert [line.split(": ")[0] for line in unreadable(pictures)] == [str(path) for path in pictures[1:]]
+    assert unreadable(pictures[1:2]) == [
+        "tests/cases/double_hyphen.svg: not well-formed (invalid token): line 1, column 44"]

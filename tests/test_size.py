@@ -9,7 +9,7 @@ import re
 import pytest
 
 from whittle import cli, kit, params, spice
-from whittle.size import afe, disc
+from whittle.size import csa, disc, shared
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pixel_afe.toml"
@@ -34,15 +34,15 @@ def write_spec(tmp_path, **changes):
 
 
 def test_the_committed_spec_reads_and_names_the_locked_limits():
-    spec = afe.read_spec(SPEC)
+    spec = shared.read_spec(SPEC)
     assert spec.limits == "signoff/afe.limits.toml"
     assert spec.detector == pytest.approx(100e-15) and spec.charge == pytest.approx(2e-15)
-    rows = afe.read_limits(spec.limits)
+    rows = shared.read_limits(spec.limits)
     assert rows["enc"] == (200, "max") and rows["sensitivity"] == (50, "min")
 
 
 def test_the_benches_use_the_specs_operating_point():
-    spec = afe.read_spec(SPEC)
+    spec = shared.read_spec(SPEC)
     for bench in ("pulse.sp", "noise.sp", "offset.sp"):
         text = (ROOT / "benches" / bench).read_text()
         assert re.search(r"(?m)^\.param iref_a = (\S+)u", text)[1] == f"{spec.iref * 1e6:g}"
@@ -59,8 +59,8 @@ def test_a_missing_or_garbled_spec_fails(tmp_path, text, words):
     path = tmp_path / "spec.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(afe.SizeError, match=words):
-        afe.read_spec(path)
+    with pytest.raises(shared.SizeError, match=words):
+        shared.read_spec(path)
 
 
 @pytest.mark.parametrize("key, value, words", [
@@ -72,94 +72,94 @@ def test_a_missing_or_garbled_spec_fails(tmp_path, text, words):
     ("core_range_high_uw", "0", "shares.core_range_high_uw = 0 is not a positive number"),
 ])
 def test_a_bad_spec_field_names_itself(tmp_path, key, value, words):
-    with pytest.raises(afe.SizeError, match=re.escape(words)):
-        afe.read_spec(write_spec(tmp_path, **{key: value}))
+    with pytest.raises(shared.SizeError, match=re.escape(words)):
+        shared.read_spec(write_spec(tmp_path, **{key: value}))
 
 
 def test_a_supply_the_corners_do_not_share_fails(tmp_path, sizing_tables):
-    spec = afe.read_spec(write_spec(tmp_path, vdd=1.9, limits=f'"{TT_LIMITS}"'))
-    with pytest.raises(afe.SizeError, match="operating.vdd = 1.9 V but corner tt"):
-        afe.size(spec, sizing_tables)
+    spec = shared.read_spec(write_spec(tmp_path, vdd=1.9, limits=f'"{TT_LIMITS}"'))
+    with pytest.raises(shared.SizeError, match="operating.vdd = 1.9 V but corner tt"):
+        csa.size(spec, sizing_tables)
 
 
 def test_a_spec_without_a_field_names_it(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(SPEC.read_text().replace("baseline_e = 280\n", ""))
-    with pytest.raises(afe.SizeError, match=r"shares\.baseline_e is missing"):
-        afe.read_spec(path)
+    with pytest.raises(shared.SizeError, match=r"shares\.baseline_e is missing"):
+        shared.read_spec(path)
     path.write_text(SPEC.read_text().replace("core_range_high_uw = 30\n", ""))
-    with pytest.raises(afe.SizeError, match=r"shares\.core_range_high_uw is missing"):
-        afe.read_spec(path)
+    with pytest.raises(shared.SizeError, match=r"shares\.core_range_high_uw is missing"):
+        shared.read_spec(path)
 
 
 def test_a_missing_or_garbled_fit_fails(tmp_path):
-    with pytest.raises(afe.SizeError, match="run `whittle table` first"):
-        afe.read_fits(tmp_path)
+    with pytest.raises(shared.SizeError, match="run `whittle table` first"):
+        shared.read_fits(tmp_path)
     (tmp_path / "pelgrom.csv").write_text("device,avt_mv_um\nnfet_01v8,abc\n")
-    with pytest.raises(afe.SizeError, match="garbled|no fit"):
-        afe.read_fits(tmp_path)
+    with pytest.raises(shared.SizeError, match="garbled|no fit"):
+        shared.read_fits(tmp_path)
 
 
 def test_a_missing_or_garbled_table_fails(tmp_path, tables):
-    with pytest.raises(afe.SizeError, match="run `whittle table` first"):
-        afe.load_tables(tmp_path, ["tt"])
+    with pytest.raises(shared.SizeError, match="run `whittle table` first"):
+        shared.load_tables(tmp_path, ["tt"])
     broken = tmp_path / "broken"
     (broken / "nfet_01v8").mkdir(parents=True)
     (broken / "nfet_01v8" / "tt.csv.gz").write_bytes(b"not a gzip file")
-    with pytest.raises(afe.SizeError, match="not a readable gzip'd table"):
-        afe.load_tables(broken, ["tt"])
+    with pytest.raises(shared.SizeError, match="not a readable gzip'd table"):
+        shared.load_tables(broken, ["tt"])
 
 
-SHARES = [afe.Share("enc", "enc_e", 154, "max", "e-"), afe.Share("sensitivity", "sensitivity_mv_fc", 65, "min", "mV/fC"),
-          afe.Share("baseline", "baseline_e", 280, "max", "e-", ("tt", "ss"))]
+SHARES = [shared.Share("enc", "enc_e", 154, "max", "e-"), shared.Share("sensitivity", "sensitivity_mv_fc", 65, "min", "mV/fC"),
+          shared.Share("baseline", "baseline_e", 280, "max", "e-", ("tt", "ss"))]
 
 
 def test_worst_takes_the_least_margin_in_either_order():
     a = {"enc_e": 150, "sensitivity_mv_fc": 70, "baseline_e": 100}
     b = {"enc_e": 100, "sensitivity_mv_fc": 66, "baseline_e": 270}
-    found = afe.worst(SHARES, {"tt": a, "ss": b})
+    found = shared.worst(SHARES, {"tt": a, "ss": b})
     assert found["enc"] == (pytest.approx(154 / 150), "tt")
     assert found["sensitivity"] == (pytest.approx(66 / 65), "ss")
     assert found["baseline"] == (pytest.approx(280 / 270), "ss")
-    flipped = afe.worst(SHARES, {"ss": b, "tt": a})
+    flipped = shared.worst(SHARES, {"ss": b, "tt": a})
     assert flipped == found
 
 
 def test_a_share_counts_only_its_own_corners():
     far = {"enc_e": 100, "sensitivity_mv_fc": 70, "baseline_e": 900}
     near = {"enc_e": 100, "sensitivity_mv_fc": 70, "baseline_e": 100}
-    assert afe.worst(SHARES, {"tt": near, "ff": far})["baseline"][0] > 1
+    assert shared.worst(SHARES, {"tt": near, "ff": far})["baseline"][0] > 1
 
 
 def test_the_core_range_shares_come_from_the_spec():
-    held = {share.name: share for share in afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml"))}
+    held = {share.name: share for share in csa.shares(shared.read_spec(SPEC), shared.read_limits("signoff/afe.limits.toml"))}
     assert (held["core_range_high"].bound, held["core_range_high"].sense) == (pytest.approx(30), "max")
     assert (held["core_range_low"].bound, held["core_range_low"].sense) == (pytest.approx(9), "min")
     assert held["core_range_high"].corners == ("tt",)
 
 
-@pytest.mark.parametrize("share", afe.shares(afe.read_spec(SPEC), afe.read_limits("signoff/afe.limits.toml"))
-                         + disc.shares(afe.read_spec(SPEC)), ids=lambda share: share.name)
+@pytest.mark.parametrize("share", csa.shares(shared.read_spec(SPEC), shared.read_limits("signoff/afe.limits.toml"))
+                         + disc.shares(shared.read_spec(SPEC)), ids=lambda share: share.name)
 def test_a_case_just_past_each_share_fails(share):
     inside = share.bound * (0.99 if share.sense == "max" else 1.01)
     past = share.bound * (1.01 if share.sense == "max" else 0.99)
     corner = share.corners[0] if share.corners else "ss"
-    assert afe.worst([share], {corner: {share.figure: inside}})[share.name][0] >= 1
-    assert afe.worst([share], {corner: {share.figure: past}})[share.name][0] < 1
+    assert shared.worst([share], {corner: {share.figure: inside}})[share.name][0] >= 1
+    assert shared.worst([share], {corner: {share.figure: past}})[share.name][0] < 1
 
 
 def test_least_power_among_unequal_candidates_in_both_orders():
     cheap, dear, tie = (20.0, (5,), "cheap", {}), (24.0, (1,), "dear", {}), (20.0, (7,), "tie", {})
-    assert afe.least_power([cheap, dear, tie])[2] == "cheap"
-    assert afe.least_power([tie, dear, cheap])[2] == "cheap"
-    assert afe.least_power([dear])[2] == "dear"
-    assert afe.least_power([]) is None
+    assert shared.least_power([cheap, dear, tie])[2] == "cheap"
+    assert shared.least_power([tie, dear, cheap])[2] == "cheap"
+    assert shared.least_power([dear])[2] == "dear"
+    assert shared.least_power([]) is None
 
 
 def test_the_reference_mirror_sets_every_branch():
-    spec = afe.read_spec(SPEC)
-    candidate = afe.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
-    flow = afe.currents(spec, candidate)
+    spec = shared.read_spec(SPEC)
+    candidate = csa.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
+    flow = csa.currents(spec, candidate)
     # MND returns one of MNX's ten fingers of a unit, a fortieth of the diode's current: iref x 40/39
     assert flow["reference"] == pytest.approx(spec.iref * 40 / 39)
     assert flow["unit"] == pytest.approx(flow["reference"] / 4)
@@ -169,9 +169,9 @@ def test_the_reference_mirror_sets_every_branch():
 
 
 def test_the_reference_diode_weighs_on_every_branch_it_mirrors():
-    spec = afe.read_spec(SPEC)
-    candidate = afe.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
-    weights = afe.spread_weights(afe.currents(spec, candidate), candidate)
+    spec = shared.read_spec(SPEC)
+    candidate = csa.Candidate(0.18, 8, 0.7, 16, 4, 4, 8, (1, 1.0), (1, 1.0), 10, 10e-15, 200e-15)
+    weights = csa.spread_weights(csa.currents(spec, candidate), candidate)
     # supply 5.775 units of the diode's current; the loop returns 1/39 of any change in MPX or MND
     share = 0.25 / 5.775
     assert weights["MPREF"][0] == pytest.approx(1 / 39 + share * (3 + 0.1 + 16))
@@ -184,22 +184,22 @@ def test_the_reference_diode_weighs_on_every_branch_it_mirrors():
 
 def test_the_nearest_size_to_a_share_out_of_reach_in_both_orders():
     near, far, cheap = (0.9, 28.0, (1,), "near", {}), (0.8, 20.0, (1,), "far", {}), (0.9, 25.0, (2,), "cheap", {})
-    assert afe.nearest([near, far, cheap])[3] == "cheap"
-    assert afe.nearest([cheap, far, near])[3] == "cheap"
-    assert afe.nearest([far, near])[3] == "near"
-    assert afe.nearest([]) is None
+    assert shared.nearest([near, far, cheap])[3] == "cheap"
+    assert shared.nearest([cheap, far, near])[3] == "cheap"
+    assert shared.nearest([far, near])[3] == "near"
+    assert shared.nearest([]) is None
 
 
 def test_out_of_reach_names_known_shares(tmp_path):
-    assert afe.read_spec(SPEC).out_of_reach == ("csa_jitter", "channel_jitter", "disc_offset", "threshold_sigma",
+    assert shared.read_spec(SPEC).out_of_reach == ("csa_jitter", "channel_jitter", "disc_offset", "threshold_sigma",
                                                 "disc_jitter", "disc_decision")
-    with pytest.raises(afe.SizeError, match="shares.out_of_reach"):
-        afe.read_spec(write_spec(tmp_path, out_of_reach='["jitter"]'))
+    with pytest.raises(shared.SizeError, match="shares.out_of_reach"):
+        shared.read_spec(write_spec(tmp_path, out_of_reach='["jitter"]'))
 
 
 def test_the_least_cf_keeps_the_swing_at_the_low_cap_corner():
-    spec = afe.read_spec(SPEC)
-    cf = afe.cf_for_swing(spec, kit.corners())
+    spec = shared.read_spec(SPEC)
+    cf = csa.cf_for_swing(spec, kit.corners())
     # 10 fC over 1.05 V is 9.52 fF, less the layout's 1.11 fF, at 0.89 of the drawn value
     assert cf == pytest.approx((10 / 1.05 - 1.11) / 0.89 * 1e-15, rel=1e-4)
 
@@ -278,7 +278,7 @@ def test_an_unknown_block_fails(tmp_path, sizing_tables, monkeypatch, capsys):
 def operating_point(tmp_path, corner):
     """MN1's gm and drain current in the committed csa at a corner, through the project's runner."""
     found = kit.corners()[corner]
-    spec = afe.read_spec(SPEC)
+    spec = shared.read_spec(SPEC)
     deck = "\n".join([
         f"* csa operating point at {corner}", *kit.model_lines(found), f".temp {found.temp:g}",
         (ROOT / "cells" / "csa.spice").read_text(),
@@ -313,12 +313,12 @@ def test_predicted_core_current_against_a_direct_op(tmp_path, corner):
 
 
 def test_a_finger_current_read_back_at_its_own_gate(sizing_tables):
-    bias = afe.load_tables(sizing_tables, {"tt": None})["tt"][afe.PMOS]
+    bias = shared.load_tables(sizing_tables, {"tt": None})["tt"][shared.PMOS]
     point = bias.point(0.5, 0.3, 0.0, 0.3e-6)
     assert bias.current(0.5, 0.3, 0.0, point["VGS"]) == pytest.approx(0.3e-6, rel=1e-3)
     gate = bias.diode(0.5, 0.3e-6)
     assert bias.point(0.5, gate, 0.0, 0.3e-6)["VGS"] == pytest.approx(gate, abs=2e-3)
     # the same gate at a lower VDS carries less: the copy that MP1 makes under its cascode
     assert bias.current(0.5, 0.3, 0.0, gate) < 0.3e-6
-    with pytest.raises(afe.SizeError, match="outside the table"):
+    with pytest.raises(shared.SizeError, match="outside the table"):
         bias.current(0.5, 0.3, 0.0, 2.5)

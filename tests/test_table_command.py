@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 from whittle import kit, spice
+from whittle.size import shared
 from conftest import GRID, ROOT
 
 
@@ -116,3 +118,31 @@ def test_raw_and_column_readers_fail_on_garbled_files(tmp_path):
         spice.read_columns(tmp_path / "rows.txt", 3)
     with pytest.raises(spice.SpiceError, match="cannot be read"):
         spice.read_columns(tmp_path / "none.txt", 3)
+
+
+def test_a_table_run_for_some_devices_keeps_the_other_fits(tmp_path, sizing_tables):
+    """The specification's table command for three devices, after a run of all four, leaves the sizing a fit
+    for each device it reads."""
+    out = tmp_path / "tables"
+    shutil.copytree(sizing_tables, out)
+    before = shared.read_fits(out)
+    done = subprocess.run([sys.executable, "-m", "whittle", "table", "--devices", "nfet_01v8,pfet_01v8,nfet_01v8_lvt",
+                           "--corners", "tt", *GRID, "--pairs", "100", "--out", str(out)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"kept the Pelgrom fits of pfet_01v8_lvt from the last run in {out}" in done.stdout
+    after = shared.read_fits(out)
+    assert set(after) == set(shared.DEVICES)
+    assert after["pfet_01v8_lvt"] == pytest.approx(before["pfet_01v8_lvt"], rel=1e-4)
+
+
+def test_a_garbled_earlier_fit_stops_the_table_run(tmp_path):
+    out = tmp_path / "tables"
+    out.mkdir()
+    (out / "pelgrom_geometries.csv").write_text("device,w_um\nnfet_01v8,half\n")
+    done = subprocess.run([sys.executable, "-m", "whittle", "table", "--devices", "nfet_01v8", "--corners", "tt",
+                           *GRID, "--pairs", "10", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    lines = done.stderr.strip().split("\n")
+    assert len(lines) == 1 and "pelgrom_geometries.csv: garbled" in lines[0], done.stderr
+    assert not (out / "pelgrom.csv").exists()

@@ -9,7 +9,7 @@ import jinja2.meta
 import pytest
 
 from whittle import kit, pelgrom, table, template
-from whittle.size import afe, disc
+from whittle.size import csa, disc, shared
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -28,7 +28,8 @@ CORNER = kit.Corner("tt", "tt", 27)
 CALLS = {
     "table": lambda: table.deck(kit.device("pfet_01v8"), CORNER, table.Grid(), models=["* models"]),
     "pelgrom": lambda: pelgrom.deck(kit.device("nfet_01v8"), CORNER, 10),
-    "csa": lambda: afe.tcl({"mn1_w": 2.0, "mn1_l": 0.15, "mn1_nf": 2}, "specs/pixel_afe.toml", order=["mn1"]),
+    "csa": lambda: shared.tcl({"mn1_w": 2.0, "mn1_l": 0.15, "mn1_nf": 2}, "specs/pixel_afe.toml", csa.GENERATOR, "csa",
+                              ["mn1"]),
     "disc": lambda: disc.tcl({key: 1.0 for name in disc.ORDER for key in (f"{name}_w", f"{name}_l")},
                              "specs/pixel_afe.toml"),
 }
@@ -70,7 +71,7 @@ def test_the_table_deck_reads_as_spice():
 
 def test_the_parameter_file_matches_the_committed_one():
     cells = json.loads((ROOT / "design" / "afe.json").read_text())["cells"]
-    assert afe.tcl(cells["csa"]["sizes"], "specs/pixel_afe.toml") == (ROOT / "xschem" / "csa.tcl").read_text()
+    assert csa.tcl(cells["csa"]["sizes"], "specs/pixel_afe.toml") == (ROOT / "xschem" / "csa.tcl").read_text()
     assert disc.tcl(cells["disc"]["sizes"], "specs/pixel_afe.toml") == (ROOT / "xschem" / "disc.tcl").read_text()
 
 

@@ -16,12 +16,14 @@ import time
 import pandas as pd
 
 from whittle import jitter, kit, pelgrom, plots, predictions, spice, table, template
-from whittle.size import afe, disc
+from whittle.size import afe, csa, disc, shared, trimdac
 
 DEFAULT_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
-PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, afe.SizeError,
+PROBLEMS = (kit.KitError, spice.SpiceError, table.TableError, pelgrom.PelgromError, shared.SizeError,
             jitter.JitterError, template.TemplateError, predictions.PredictionError)
-BLOCKS = ("afe",)
+BLOCKS = ("afe", "trimdac")
+# the parameter files every netlist sources, in the Makefile's order
+PARAMETERS = ("csa.tcl", "disc.tcl", "trimdac.tcl")
 
 
 class UsageError(Exception):
@@ -49,10 +51,13 @@ def parser():
     tables.add_argument("--pairs", type=int, default=200, help="Monte Carlo pairs a geometry")
     tables.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
     size = commands.add_parser("size", help="size a block from the tables against its specification")
-    size.add_argument("block", help="the block to size: afe")
+    size.add_argument("block", help="the block to size: afe (csa and disc) or trimdac")
     size.add_argument("--spec", required=True, type=pathlib.Path, help="the block's specification, e.g. specs/pixel_afe.toml")
     size.add_argument("--out", default="build/gen", type=pathlib.Path)
     size.add_argument("--tables", default="build/tables", type=pathlib.Path, help="where `whittle table` wrote")
+    size.add_argument("--bits", type=int, default=trimdac.BITS, help="the trim DAC's bits (trimdac)")
+    size.add_argument("--design", default=pathlib.Path("design/afe.json"), type=pathlib.Path,
+                      help="the sized channel that the trim DAC serves (trimdac)")
     checks = commands.add_parser("jitter", help="the jitter bench's own checks on a sign-off run")
     checks.add_argument("--run", default=jitter.RUN, type=pathlib.Path, help="the sign-off run's folder")
     checks.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
@@ -60,6 +65,8 @@ def parser():
     held = commands.add_parser("predictions", help="the sizing's predictions against a sign-off run")
     held.add_argument("--run", default=predictions.RUN, type=pathlib.Path, help="the sign-off run's folder")
     held.add_argument("--design", default=predictions.DESIGN, type=pathlib.Path, help="the sized design file")
+    held.add_argument("--dac-design", default=predictions.DAC_DESIGN, type=pathlib.Path,
+                      help="the sized trim DAC's design file")
     held.add_argument("--spec", default=predictions.SPEC, type=pathlib.Path, help="the block's specification")
     held.add_argument("--limits", default=str(kit.LIMITS), help="the specification's corners")
     held.add_argument("--pending", default=predictions.PENDING, type=pathlib.Path, help="the list of open items")
@@ -119,6 +126,7 @@ def run_table(arguments):
     try:
         geometry_rows = _run_all(devices, [known[name] for name in names], known["tt"], grid, arguments, out, stage,
                                  version)
+        geometry_rows, kept = _keep_fits(out / "pelgrom_geometries.csv", geometry_rows)
         summary = pelgrom.summary(geometry_rows)
         header = (f"# generator: whittle table (whittle/pelgrom.py)\n# kit: {kit.KIT}, section tt_mm, "
                   f"{known['tt'].temp:g} C, seed {pelgrom.SEED}\n# ngspice: {version}\n")
@@ -132,9 +140,29 @@ def run_table(arguments):
                 os.replace(path, target)
     finally:
         shutil.rmtree(stage, ignore_errors=True)
+    if kept:
+        print(f"whittle table: kept the Pelgrom fits of {', '.join(kept)} from the last run in {out}")
     print(f"whittle table: {len(devices) * len(names)} tables and the Pelgrom fits of {len(devices)} devices "
           f"in {out} ({time.monotonic() - start:.1f} s)")
     return 0
+
+
+def _keep_fits(path, rows):
+    """The new pairs' rows with the last run's rows of every other device, so that a run for some devices
+    keeps the fits of the others; and the names of the devices kept."""
+    if not path.exists():
+        return rows, []
+    try:
+        old = pd.read_csv(path, comment="#")
+    except (OSError, ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise pelgrom.PelgromError(f"{path}: garbled ({str(error).splitlines()[0][:80]}); remove it to start "
+                                   f"the fits afresh") from None
+    if list(old.columns) != list(rows.columns) or old.isna().any().any():
+        raise pelgrom.PelgromError(f"{path}: garbled (columns {','.join(map(str, old.columns))[:80]}); remove it "
+                                   f"to start the fits afresh")
+    others = old[~old["device"].isin(rows["device"])]
+    kept = list(dict.fromkeys(others["device"]))
+    return pd.concat([rows, others], ignore_index=True), kept
 
 
 def _run_all(devices, corners, typical, grid, arguments, out, stage, version):
@@ -194,42 +222,66 @@ def run_size(arguments):
         raise UsageError(f"unknown block {arguments.block!r}; whittle size knows {', '.join(BLOCKS)}")
     if not pathlib.Path("Makefile").is_file():
         raise UsageError("run whittle size from the project's root: the netlists come from its Makefile")
-    spec = afe.read_spec(arguments.spec)
-    spec, (candidate, predictions, held), (chosen, found, kept) = disc.channel(spec, arguments.tables)
-    values = afe.parameters(candidate)
-    disc_values = disc.parameters(chosen)
-    content = afe.design(spec, candidate, predictions, held, values,
-                         (disc_values, disc.currents(spec, chosen), found, kept))
+    spec = shared.read_spec(arguments.spec)
+    source = arguments.spec.as_posix()
+    if arguments.block == "trimdac":
+        candidate, predictions, held = trimdac.size(spec, arguments.tables, arguments.design, arguments.bits)
+        values = trimdac.parameters(candidate)
+        content = trimdac.design(spec, arguments.design.as_posix(), candidate, predictions, held, values)
+        files = {"trimdac.json": content, "trimdac.tcl": trimdac.tcl(values, source)}
+        lines = trimdac.report(spec, predictions, held, shared.read_limits(spec.limits))
+        cells = ["trimdac"]
+    else:
+        spec, (candidate, predictions, held), (chosen, found, kept) = afe.channel(spec, arguments.tables)
+        values = csa.parameters(candidate)
+        disc_values = disc.parameters(chosen)
+        content = afe.design(spec, candidate, predictions, held, values,
+                             (disc_values, disc.currents(spec, chosen), found, kept))
+        files = {"afe.json": content, "csa.tcl": csa.tcl(values, source), "disc.tcl": disc.tcl(disc_values, source)}
+        lines = afe.report(spec, afe.combined(predictions, found), held + kept, shared.read_limits(spec.limits))
+        cells = ["csa", "disc", "afe"]
+    written = _write_sized(arguments.out, files, cells)
+    for line in lines:
+        print(line)
+    print(f"whittle size {arguments.block}: {', '.join(str(path) for path in written)}")
+    return 0
 
-    out = arguments.out
+
+def _write_sized(out, files, cells):
+    """Stage the design file and parameter files, netlist the cells from them, and move all into out only
+    when every step has passed; returns the paths written."""
     out.mkdir(parents=True, exist_ok=True)
     stage = pathlib.Path(tempfile.mkdtemp(prefix=".stage-", dir=out))
     try:
         (stage / "design").mkdir()
         (stage / "xschem").mkdir()
-        (stage / "design" / "afe.json").write_text(json.dumps(content, indent=1, sort_keys=True) + "\n")
-        (stage / "xschem" / "csa.tcl").write_text(afe.tcl(values, arguments.spec.as_posix()))
-        (stage / "xschem" / "disc.tcl").write_text(disc.tcl(disc_values, arguments.spec.as_posix()))
-        sizes = [stage / "xschem" / "csa.tcl", stage / "xschem" / "disc.tcl"]
+        for name, content in files.items():
+            if name.endswith(".json"):
+                (stage / "design" / name).write_text(json.dumps(content, indent=1, sort_keys=True) + "\n")
+            else:
+                (stage / "xschem" / name).write_text(content)
+        # the other blocks' committed parameters, because every netlist sources all of them
+        sizes = [stage / "xschem" / name if name in files else pathlib.Path("xschem", name) for name in PARAMETERS]
+        targets = [str(stage / "cells" / f"{cell}.spice") for cell in cells]
         try:
-            done = subprocess.run(["make", "--no-print-directory", "-s", "netlist", f"GEN={stage}",
-                                   f"PARAMS={' '.join(str(path) for path in sizes)}"], capture_output=True, text=True)
+            done = subprocess.run(["make", "--no-print-directory", "-s", f"GEN={stage}",
+                                   f"PARAMS={' '.join(str(path) for path in sizes)}", *targets],
+                                  capture_output=True, text=True)
         except OSError:
-            raise afe.SizeError("make is not on PATH; the netlists come from the Makefile's xschem call") from None
+            raise shared.SizeError("make is not on PATH; the netlists come from the Makefile's xschem call") from None
         if done.returncode != 0:
             last = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
-            raise afe.SizeError(f"make netlist failed on the sized parameters: {last[-1][:160]}")
-        written = [stage / "design" / "afe.json", *sizes, *sorted((stage / "cells").glob("*.spice"))]
-        for path in written:
+            raise shared.SizeError(f"make netlist failed on the sized parameters: {last[-1][:160]}")
+        staged = [path for path in sorted(stage.rglob("*")) if path.is_file() and path.suffix in (".json", ".tcl", ".spice")]
+        written = []
+        for path in staged:
             target = out / path.relative_to(stage)
             target.parent.mkdir(parents=True, exist_ok=True)
             os.replace(path, target)
+            written.append(target)
     finally:
         shutil.rmtree(stage, ignore_errors=True)
-    for line in afe.report(spec, afe.combined(predictions, found), held + kept, afe.read_limits(spec.limits)):
-        print(line)
-    print(f"whittle size afe: {', '.join(str(out / path.relative_to(stage)) for path in written)}")
-    return 0
+    return written
 
 
 def run_jitter(arguments):
@@ -240,7 +292,7 @@ def run_jitter(arguments):
 def run_predictions(arguments):
     """Print each prediction against the extraction; status 1 where a check and the pending list disagree."""
     return _print_checks(*predictions.report(arguments.run, arguments.design, arguments.pending, arguments.limits,
-                                             arguments.spec))
+                                             arguments.spec, dac_path=arguments.dac_design))
 
 
 def _print_checks(lines, agree):

@@ -241,3 +241,33 @@ def comparator_noise(white_psd, flicker_psd_1hz, window, low):
     high = 1 / (2 * window)
     flicker = flicker_psd_1hz * math.log(high / low) if high > low else 0.0
     return math.sqrt(white_psd * high + flicker)
+
+
+def dac_step_sigmas(bits):
+    """The sigma of each code step's DNL of a binary-weighted, bipolar current-steering DAC, in units of one
+    unit's relative current sigma, from the first code up. Step c moves D = sum of (2 b_k - 1) I_k by
+    2 sum a_k I_k, where a_k is bit k's change, and the LSB is taken from the end points, so a step's DNL
+    is sum (a_k - 1 / (2^bits - 1)) e_k, with e_k the summed error of bit k's 2^k units."""
+    if bits < 1:
+        raise ValueError(f"a DAC of {bits} bits has no steps")
+    steps = 2**bits - 1
+    found = []
+    for code in range(steps):
+        change = [((code + 1) >> k & 1) - (code >> k & 1) for k in range(bits)]
+        found.append(math.sqrt(sum(2**k * (a - 1 / steps)**2 for k, a in enumerate(change))))
+    return found
+
+
+def trim_residual(span, levels, points=20001):
+    """(rms residual, fraction clipped) of a unit Gaussian offset trimmed to the nearest of levels equally
+    spaced corrections whose outer edges lie at +-span: each level corrects a bin 2 span / levels wide, and
+    an offset past the span keeps what the outer level leaves."""
+    if span <= 0 or levels < 2:
+        raise ValueError("a trim needs a positive span and two levels or more")
+    step = 2 * span / levels
+    offsets = np.linspace(-8.0, 8.0, points)
+    index = np.clip(np.floor((offsets + span) / step), 0, levels - 1)
+    left = offsets - (-span + (index + 0.5) * step)
+    density = np.exp(-offsets**2 / 2) / math.sqrt(2 * math.pi)
+    residual = math.sqrt(float(np.trapezoid(left**2 * density, offsets)))
+    return residual, math.erfc(span / math.sqrt(2))

@@ -2,7 +2,8 @@
 misses at some corner must stand on signoff/pending as whittle:predict:NAME, and each one listed there must
 still miss somewhere, so the list follows the runs. The input devices' gm comes from an operating point of the
 run's own extracted netlist, whose fingers are found by model, length and nets. The disc's delay and the
-channel's jitter are held at every corner of the specification.
+channel's jitter are held at every corner of the specification, and the trim DAC's MSB step (design/trimdac.json)
+against the spread of its DNL over the dac bench's samples at tt, ss and ff.
 """
 
 import json
@@ -11,17 +12,18 @@ import re
 import statistics
 
 from whittle import kit, runlog, spice
-from whittle.size import afe
+from whittle.size import shared
 
 BOUND = 0.25
 CORNERS = ("tt", "ss", "ff")
 MISMATCH_CORNER = "tt"
-CHECKS = ("core_current", "enc", "csa_jitter", "gm", "disc_delay", "jitter")
+CHECKS = ("core_current", "enc", "csa_jitter", "gm", "disc_delay", "jitter", "dac_dnl")
 # check -> (bench, figure printed and predicted, unit), judged at every corner of the specification
 TIMING = {"disc_delay": ("pulse", "disc_delay_ns", "ns"), "jitter": ("jitter", "jitter_ps", "ps")}
 PREFIX = "whittle:predict:"
 RUN = pathlib.Path("build/signoff/afe")
 DESIGN = pathlib.Path("design/afe.json")
+DAC_DESIGN = pathlib.Path("design/trimdac.json")
 PENDING = pathlib.Path("signoff/pending")
 SPEC = pathlib.Path("specs/pixel_afe.toml")
 VTH_AT_REST = 1.2  # the threshold port above csa_out, so hit stays low (as in the pulse and offset benches)
@@ -71,6 +73,15 @@ def power_spread(run):
     powers = [runlog.read(folder / "run.log", ("csa_power_uw",), PredictionError)["csa_power_uw"]
               for folder in folders]
     return statistics.stdev(powers) / statistics.fmean(powers), len(powers)
+
+
+def dnl_spread(run, corner):
+    """The sample sigma of the MSB step's DNL (LSB) over the dac bench's mismatch samples at one corner."""
+    folders = sorted(pathlib.Path(run, "spec", "dac").glob(f"{corner}_sample_*"))
+    if len(folders) < 2:
+        raise PredictionError(f"{run}: the dac bench has fewer than two samples at {corner}")
+    steps = [runlog.read(folder / "run.log", ("dnl_msb_lsb",), PredictionError)["dnl_msb_lsb"] for folder in folders]
+    return statistics.stdev(steps), len(steps)
 
 
 def fingers(netlist, model, length, gate, channel):
@@ -135,9 +146,11 @@ def operating_point(folder, netlist_path, corner, inputs, sources):
     return found
 
 
-def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec_path=SPEC, work=None):
+def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec_path=SPEC, work=None,
+           dac_path=DAC_DESIGN):
     """The lines to print and whether every check agrees with the pending list."""
     design = read_design(design_path)
+    dac = read_design(dac_path)
     corners = kit.corners(limits)
     sources = bench_sources(spec_path)
     inputs = {device: (predicted(design, design_path, "cells", "csa", "sizes", f"{key}_l"),
@@ -165,6 +178,10 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
             results.append(held("gm", corner,
                                 predicted(design, design_path, "operating_points", corner, device, "gm_us"), gm * 1e6,
                                 f"uS ({device}, {count} fingers)"))
+    for corner in CORNERS:
+        found, samples = dnl_spread(run, corner)
+        results.append(held("dac_dnl", corner, predicted(dac, dac_path, "predictions", corner, "dnl_sigma_lsb"), found,
+                            f"LSB sigma of the MSB step ({samples} samples)"))
     for check, (bench, figure, unit) in TIMING.items():
         for corner in corners:
             found = runlog.read(pathlib.Path(run, "spec", bench, corner, "run.log"), (figure,), PredictionError)
@@ -175,5 +192,5 @@ def report(run=RUN, design_path=DESIGN, pending=PENDING, limits=kit.LIMITS, spec
 
 def bench_sources(spec_path):
     """The benches' sources from the spec file, with the channel at rest."""
-    spec = afe.read_spec(spec_path)
+    spec = shared.read_spec(spec_path)
     return {"iref": spec.iref, "idisc": spec.idisc, "vbl": spec.vbl, "vth": VTH_AT_REST}

@@ -9,6 +9,7 @@ No kit PCell or kit cell is used: the numbers below are the rules of the kit's K
 (libs.tech/klayout/drc/sky130A_mr.drc) and of Magic's tech file (drc section), each named after its rule.
 
     mos(cell, kind, w, l, nf, dummies, x, y)    -> Mos: pins g, s, d (met1), gates, bbox
+    mos_row(cell, kind, w, l, units, unit_nf)   -> MosRow: pins g, s (met1), a drain strap per unit, gates
     contacts(cell, cut, box)                    -> CutArray: as many cuts as fit at the rule's enclosure
     via_stack(cell, box, bottom, top)           -> ViaStack: metal boxes and cut counts, li1/met1 .. met4
     tap(cell, kind, box)                        -> Tap: ptap or ntap, contacted to met1
@@ -324,6 +325,19 @@ class Mos:
         return f"{name} {d} {g} {s} {b} {self.model} L={self.l:g} W={self.w * self.nf:g} nf={self.nf} m={m}"
 
 
+def _finger(kind, w, l):
+    """(model, w, l in nm) of one finger of kind; a ValueError names the argument that the kit refuses."""
+    if kind not in MOS_KINDS:
+        raise ValueError(f"kind={kind!r} is not one of {', '.join(MOS_KINDS)}")
+    model, w_min, l_min = MOS_KINDS[kind]
+    width, length = _nm(w, "w", positive=True), _nm(l, "l", positive=True)
+    if width < w_min:
+        raise ValueError(f"w={w} um is below {model}'s minimum of {w_min / 1000:g} um")
+    if length < l_min:
+        raise ValueError(f"l={l} um is below {model}'s minimum of {l_min / 1000:g} um")
+    return model, width, length
+
+
 def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
     """Draw a fingered transistor with its diffusion's lower left corner at (x, y) um.
 
@@ -342,14 +356,7 @@ def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
     0.18 um round it; pfet_01v8 has no hvtp (hvtp makes the hvt flavour). Bulk contacts are not drawn:
     place a tap() or guard_ring() within 15 um (LU.2, LU.3).
     """
-    if kind not in MOS_KINDS:
-        raise ValueError(f"kind={kind!r} is not one of {', '.join(MOS_KINDS)}")
-    model, w_min, l_min = MOS_KINDS[kind]
-    width, length = _nm(w, "w", positive=True), _nm(l, "l", positive=True)
-    if width < w_min:
-        raise ValueError(f"w={w} um is below {model}'s minimum of {w_min / 1000:g} um")
-    if length < l_min:
-        raise ValueError(f"l={l} um is below {model}'s minimum of {l_min / 1000:g} um")
+    model, width, length = _finger(kind, w, l)
     nf = _count(nf, "nf", 1)
     if nf > MOS_MAX_NF:
         raise ValueError(f"nf={nf} is above {MOS_MAX_NF}")
@@ -442,6 +449,145 @@ def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
 
     return Mos(kind, model, width / 1000, length / 1000, nf, dummies, {k: _um(v) for k, v in pins.items()},
                gates, dummy_gates, _um(diff), _um(pen.bbox))
+
+
+@dataclasses.dataclass
+class MosRow:
+    """A row of equal units drawn by mos_row(). w and l are per finger, in um; units holds each unit's name
+    (None for a dummy unit). pins: g, the met1 over the gate bars (None when every unit is a dummy), and s, the
+    source strap; drains: each unit's drain strap (met1), None for a dummy unit; unit_gates: each unit's channel
+    boxes, a dummy unit's too; dummy_gates: every gate tied off, at the row's ends and in the dummy units; bbox
+    holds every shape drawn."""
+
+    kind: str
+    model: str
+    w: float
+    l: float
+    unit_nf: int
+    units: list
+    pins: dict
+    drains: list
+    unit_gates: list
+    dummy_gates: list
+    diff: kdb.DBox
+    bbox: kdb.DBox
+
+
+def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=True):
+    """Draw a row of equal units of unit_nf fingers (even) on one diffusion, its lower left corner at (x, y) um.
+
+    The fingers are laid out as mos() lays out one device: gates vertical, columns alternating from a source at
+    the left, the sources strapped below the diffusion (pin s), the active gates strapped above it by a poly bar
+    with met1 over it (pin g). Neighbouring units share their outer source columns; each unit's drain columns get
+    a strap of their own between the diffusion and the gate bar (drains[i], for the unit named units[i]).
+
+    A unit named None is a dummy: its gates stop short of the gate bar and, like the dummy gates at each end
+    of the row, are tied with its drain columns in li1 (through a poly bar below the diffusion) to the
+    neighbouring source columns, so LVS drops them. A row of dummies alone has no gate bar and every terminal on
+    the source. well as for mos().
+    """
+    model, width, length = _finger(kind, w, l)
+    unit_nf = _count(unit_nf, "unit_nf", 2)
+    if unit_nf % 2:
+        raise ValueError(f"unit_nf={unit_nf} must be even, so that every unit begins and ends with a source")
+    if not isinstance(units, (list, tuple)) or not units or \
+            any(u is not None and (not isinstance(u, str) or not u) for u in units):
+        raise ValueError(f"units={units!r} must be a non-empty list of names, None for a dummy unit")
+    nf = len(units) * unit_nf
+    if nf > MOS_MAX_NF:
+        raise ValueError(f"units={len(units)} of unit_nf={unit_nf} make {nf} fingers, above {MOS_MAX_NF}")
+    dummies = _count(dummies, "dummies", 0)
+    x0, y0 = _nm(x, "x"), _nm(y, "y")
+    pen, rule, mrule = _Pen(cell), CUTS["licon_diff"], CUTS["mcon"]
+
+    fingers = nf + 2 * dummies
+    pitch = length + CONTACT_TO_GATE + rule.size + CONTACT_TO_GATE
+    outer = DIFF_ENCLOSURE_END + rule.size // 2
+    centres = [x0 + outer + j * pitch for j in range(fingers + 1)]
+    gate_left = [x0 + DIFF_ENCLOSURE_END + rule.size + CONTACT_TO_GATE + i * pitch for i in range(fingers)]
+    diff = kdb.Box(x0, y0, centres[-1] + outer, y0 + width)
+    y1 = diff.top
+
+    licon_ys = _row(y0 + rule.every_side, y1 - rule.every_side, rule.size, rule.space)
+    if not licon_ys:
+        raise ValueError(f"w={w} um holds no licon")
+    li_bottom, li_top = licon_ys[0] - 85, licon_ys[-1] + rule.size + 85
+    mcon_ys = _row(li_bottom, li_top, mrule.size, mrule.space)
+    m1_bottom, m1_top = mcon_ys[0] - mrule.two_sides, mcon_ys[-1] + mrule.size + mrule.two_sides
+    drain_bottom = m1_top + MET1_SPACE
+    drain_top = drain_bottom + STRAP
+    source_top = m1_bottom - MET1_SPACE
+    source_bottom = source_top - STRAP
+    bar_cut = max(y1 + POLY_CONTACT_TO_DIFF, drain_top + MET1_SPACE + mrule.every_side)
+
+    # Which unit each gate and column belongs to
+    first, last = dummies, dummies + nf
+    owner = [(i - first) // unit_nf if first <= i < last else None for i in range(fingers)]
+    active = [unit is not None and units[unit] is not None for unit in owner]
+    sources = list(range(first, last + 1, 2))
+    drains = {u: [first + u * unit_nf + k for k in range(1, unit_nf, 2)] for u, name in enumerate(units) if name}
+    live = set(sources) | {j for columns in drains.values() for j in columns}
+
+    # Columns: every source and every active unit's drains reach met1; the dummies' columns stop at li1
+    pen.box("diff", diff)
+    for j, centre in enumerate(centres):
+        left = centre - rule.size // 2
+        for cut_y in licon_ys:
+            pen.box("licon", kdb.Box(left, cut_y, left + rule.size, cut_y + rule.size))
+        if j in live:
+            pen.box("li1", kdb.Box(left, li_bottom, left + rule.size, li_top))
+            for cut_y in mcon_ys:
+                pen.box("mcon", kdb.Box(left, cut_y, left + mrule.size, cut_y + mrule.size))
+            reach = (source_bottom, m1_top) if j in sources else (m1_bottom, drain_top)
+            pen.box("met1", kdb.Box(centre - 115, reach[0], centre + 115, reach[1]))
+    pins = {"s": pen.box("met1", kdb.Box(centres[sources[0]] - 115, source_bottom, centres[sources[-1]] + 115,
+                                         source_top))}
+    straps = [pen.box("met1", kdb.Box(centres[drains[u][0]] - 115, drain_bottom, centres[drains[u][-1]] + 115,
+                                      drain_top)) if u in drains else None for u in range(len(units))]
+
+    # Gates in runs: an active run rises to its own gate bar, a dummy run drops to a tie below the diffusion
+    runs, start = [], 0
+    for i in range(1, fingers + 1):
+        if i == fingers or active[i] != active[start]:
+            runs.append((start, i - 1, active[start]))
+            start = i
+    unit_gates, dummy_gates, bars = [[] for _ in units], [], []
+    for a, b, is_active in runs:
+        if is_active:
+            bar = kdb.Box(gate_left[a] - POLY_BAR_OVERHANG, bar_cut - 80, gate_left[b] + length + POLY_BAR_OVERHANG,
+                          bar_cut + rule.size + 80)
+            bars.append(_poly_bar(pen, bar, bar_cut, to_met1=True))
+        else:
+            cut_top = y0 - POLY_CONTACT_TO_DIFF
+            low_bar = kdb.Box(gate_left[a] - POLY_BAR_OVERHANG, cut_top - rule.size - 80,
+                              gate_left[b] + length + POLY_BAR_OVERHANG, cut_top + 80)
+            pen.box("poly", kdb.Box(low_bar.left, low_bar.bottom, low_bar.right, y0 - POLY_ENDCAP))
+            _poly_bar(pen, low_bar, cut_top - rule.size, to_met1=False)
+            pen.box("li1", kdb.Box(centres[a] - rule.size // 2, cut_top - rule.size, centres[b + 1] + rule.size // 2,
+                                   cut_top))
+            for j in range(a, b + 2):
+                pen.box("li1", kdb.Box(centres[j] - rule.size // 2, cut_top - rule.size, centres[j] + rule.size // 2,
+                                       li_top))
+        for i in range(a, b + 1):
+            top = bar_cut - 80 if is_active else y1 + POLY_ENDCAP
+            pen.box("poly", kdb.Box(gate_left[i], y0 - POLY_ENDCAP, gate_left[i] + length, top))
+            gate = _um(kdb.Box(gate_left[i], y0, gate_left[i] + length, y1))
+            if owner[i] is not None:
+                unit_gates[owner[i]].append(gate)
+            if not is_active:
+                dummy_gates.append(gate)
+    pins["g"] = pen.box("met1", kdb.Box(bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top)) if bars else None
+
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    pen.box(implant, _legal(implant, _grown(diff, IMPLANT_ENCLOSURE)))
+    if kind.startswith("p") and well:
+        pen.box("nwell", _legal("nwell", _grown(diff, WELL_ENCLOSURE)))
+    if kind.endswith("_lvt"):
+        pen.box("lvtn", _legal("lvtn", _grown(diff, LVTN_ENCLOSURE)))
+
+    return MosRow(kind, model, width / 1000, length / 1000, unit_nf, list(units),
+                  {k: v if v is None else _um(v) for k, v in pins.items()},
+                  [s if s is None else _um(s) for s in straps], unit_gates, dummy_gates, _um(diff), _um(pen.bbox))
 
 
 def _poly_bar(pen, bar, cut_y, to_met1):

@@ -1,4 +1,4 @@
-"""whittle size afe, the discriminator: sized after the CSA, from the CSA's gain, slope and noise at each corner.
+"""The discriminator: sized after the CSA, from the CSA's gain, slope and noise at each corner.
 
 Every candidate of a small grid (pair, mirror load, gain stage, and the tail and the gain stage's current as
 unit fingers of the reference diode MPB) is predicted at every corner, its decision by integrating the
@@ -19,7 +19,7 @@ import math
 import numpy as np
 
 from whittle import predict
-from whittle.size import afe
+from whittle.size import shared
 
 PAIR, LOAD, BIAS = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 
@@ -79,8 +79,8 @@ def evaluate(spec, candidate, corner, biases, fits, csa):
     # offset: the pair and the mirror load
     avt_pair, abeta_pair = fits[PAIR]
     avt_load, abeta_load = fits[LOAD]
-    area_pair = candidate.pair_fingers * afe.FINGER_UM * candidate.pair_l
-    area_load = fingers * afe.FINGER_UM * load_l
+    area_pair = candidate.pair_fingers * shared.FINGER_UM * candidate.pair_l
+    area_load = fingers * shared.FINGER_UM * load_l
     offset = predict.mirror_offset(pair["GM"] / pair["ID"], avt_pair, abeta_pair, area_pair,
                                    [(load["GM"] / load["ID"], avt_load, abeta_load, area_load, area_load)])
     gain_v_c = csa["sensitivity_mv_fc"] * 1e12
@@ -105,7 +105,7 @@ def evaluate(spec, candidate, corner, biases, fits, csa):
     decided = predict.decision(step, level, rise, gm_pair, flow["tail"], tau_mirror, c_load_vth,
                                stage["VGS"] - rest, second)
     if decided is None:
-        raise afe.SizeError(f"drive never reaches the inverter's threshold at {corner}")
+        raise shared.SizeError(f"drive never reaches the inverter's threshold at {corner}")
 
     # noise: the pair's and the load's drain noise at the input
     white = 2 * (pair["STH"] * candidate.pair_fingers + load["STH"] * fingers) / gm_pair**2
@@ -174,18 +174,18 @@ def _inverter(pmos, nmos):
 
 def shares(spec):
     """The disc's shares of architecture section 3.5, each at its worst corner."""
-    jitter_row = afe.read_limits(spec.limits)["jitter"][0]
+    jitter_row = shared.read_limits(spec.limits)["jitter"][0]
     held = [
-        afe.Share("channel_jitter", "channel_jitter_ps", jitter_row / spec.margin, "max", "ps"),
-        afe.Share("disc_offset", "disc_offset_e", spec.offset_share, "max", "e-", afe.MISMATCH_CORNERS),
-        afe.Share("threshold_sigma", "threshold_e", spec.threshold_share, "max", "e-", afe.MISMATCH_CORNERS),
-        afe.Share("disc_jitter", "disc_jitter_ps", spec.disc_jitter_share * 1e12, "max", "ps"),
-        afe.Share("disc_decision", "decision_spread", spec.decision_spread, "max", "of noise over slope"),
-        afe.Share("disc_pole", "pole_over_rise", 1.0, "max", "of the CSA's rise"),
-        afe.Share("disc_input", "disc_input_ff", spec.disc_input * 1e15, "max", "fF"),
-        afe.Share("disc_power", "disc_power_uw", spec.disc_power_share * 1e6, "max", "uW"),
-        afe.Share("disc_gain", "disc_resolution", 1 / spec.margin, "max", "of the step"),
-        afe.Share("disc_headroom", "disc_headroom_v", HEADROOM_V * spec.margin, "min", "V"),
+        shared.Share("channel_jitter", "channel_jitter_ps", jitter_row / spec.margin, "max", "ps"),
+        shared.Share("disc_offset", "disc_offset_e", spec.offset_share, "max", "e-", shared.MISMATCH_CORNERS),
+        shared.Share("threshold_sigma", "threshold_e", spec.threshold_share, "max", "e-", shared.MISMATCH_CORNERS),
+        shared.Share("disc_jitter", "disc_jitter_ps", spec.disc_jitter_share * 1e12, "max", "ps"),
+        shared.Share("disc_decision", "decision_spread", spec.decision_spread, "max", "of noise over slope"),
+        shared.Share("disc_pole", "pole_over_rise", 1.0, "max", "of the CSA's rise"),
+        shared.Share("disc_input", "disc_input_ff", spec.disc_input * 1e15, "max", "fF"),
+        shared.Share("disc_power", "disc_power_uw", spec.disc_power_share * 1e6, "max", "uW"),
+        shared.Share("disc_gain", "disc_resolution", 1 / spec.margin, "max", "of the step"),
+        shared.Share("disc_headroom", "disc_headroom_v", HEADROOM_V * spec.margin, "min", "V"),
     ]
     return [dataclasses.replace(share, reach=share.name in spec.out_of_reach) for share in held]
 
@@ -193,9 +193,9 @@ def shares(spec):
 def size(spec, folder, csa_predictions):
     """(Candidate, predictions per corner, shares) of the disc behind the CSA's predictions. Where no
     candidate keeps the input capacitance, the one with the least capacitance that keeps the rest."""
-    corners = {name: corner for name, corner in afe.corners_of(spec).items() if name in csa_predictions}
-    biases = afe.load_tables(folder, corners)
-    fits = afe.read_fits(folder)
+    corners = {name: corner for name, corner in shared.corners_of(spec).items() if name in csa_predictions}
+    biases = shared.load_tables(folder, corners)
+    fits = shared.read_fits(folder)
     held = shares(spec)
     hard = [share for share in held if not share.reach and share.name != "disc_input"]
     reach = [share for share in held if share.reach]
@@ -214,7 +214,7 @@ def size(spec, folder, csa_predictions):
         predictions = _predict(spec, entry, corners, biases, fits, csa_predictions, hard)
         if predictions is None:
             continue
-        margins = afe.worst(hard, predictions)
+        margins = shared.worst(hard, predictions)
         least = min(margin for margin, _ in margins.values())
         if closest is None or least > closest[0]:
             closest = (least, margins)
@@ -222,32 +222,32 @@ def size(spec, folder, csa_predictions):
             continue
         power = predictions[typical]["disc_power_uw"]
         load = max(figures["disc_input_ff"] for figures in predictions.values())
-        if afe.worst([capacity], predictions)["disc_input"][0] < 1:
+        if shared.worst([capacity], predictions)["disc_input"][0] < 1:
             if heavy is None or (load, power, _key(entry)) < heavy[:3]:
                 heavy = (load, power, _key(entry), entry, predictions)
             continue
         if not reach:
             found.append((power, _key(entry), entry, predictions))
             continue
-        margins = afe.worst(reach, predictions)
+        margins = shared.worst(reach, predictions)
         far = nearness({name: margin for name, (margin, _) in margins.items()})
         if min(margin for margin, _ in margins.values()) >= 1:
-            raise afe.SizeError(f"{spec.path}: shares.out_of_reach lists {', '.join(share.name for share in reach)}, "
+            raise shared.SizeError(f"{spec.path}: shares.out_of_reach lists {', '.join(share.name for share in reach)}, "
                                 f"which a size keeps; take it off the list")
-        near = afe.nearest([item for item in (near, (far, power, _key(entry), entry, predictions)) if item])
+        near = shared.nearest([item for item in (near, (far, power, _key(entry), entry, predictions)) if item])
     if found:
-        best = afe.least_power(found)
+        best = shared.least_power(found)
         return best[2], best[3], held
     if near:
         return near[3], near[4], held
     if heavy:
         return heavy[3], heavy[4], held
     if closest is None:
-        raise afe.SizeError("no disc candidate of the grid has an operating point inside the tables")
+        raise shared.SizeError("no disc candidate of the grid has an operating point inside the tables")
     name, (margin, corner) = min(closest[1].items(), key=lambda item: item[1][0])
     share = next(share for share in held if share.name == name)
     reached = share.bound / margin if share.sense == "max" else share.bound * margin
-    raise afe.SizeError(f"no disc size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at "
+    raise shared.SizeError(f"no disc size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at "
                         f"{corner} against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
 
 
@@ -261,18 +261,6 @@ def nearness(margins):
     return math.floor(math.log(math.prod(judged)) / len(judged) / math.log(1.05))
 
 
-def channel(spec, folder):
-    """(spec, (csa Candidate, predictions, shares), (disc Candidate, predictions, shares)). When the disc
-    loads the CSA with more than the spec's disc input, the CSA is sized again for the disc's capacitance,
-    and the disc behind it; the spec returned carries the load that both were sized with."""
-    csa = afe.size(spec, folder)
-    disc = size(spec, folder, csa[1])
-    load = max(figures["disc_input_ff"] for figures in disc[1].values()) * 1e-15
-    if load > spec.disc_input:
-        spec = dataclasses.replace(spec, disc_input=math.ceil(load * 1e16) / 1e16)
-        csa = afe.size(spec, folder)
-        disc = size(spec, folder, csa[1])
-    return spec, csa, disc
 
 
 def _predict(spec, entry, corners, biases, fits, csa_predictions, hard):
@@ -281,7 +269,7 @@ def _predict(spec, entry, corners, biases, fits, csa_predictions, hard):
     for name in sorted(corners, key=lambda name: name != "ss"):
         try:
             found[name] = evaluate(spec, entry, corners[name], biases[name], fits, csa_predictions[name])
-        except afe.SizeError:
+        except shared.SizeError:
             return None
         kept = [share.margin(found[name][share.figure]) >= 1 for share in hard
                 if not share.corners or name in share.corners]
@@ -305,20 +293,21 @@ def _candidates():
 def parameters(candidate):
     """The xschem parameters of disc ({key: um or finger count}), snapped to the grid."""
     values = {
-        "mpb": (afe.FINGER_UM, BIAS_L),
-        "mpt": (candidate.tail_fingers * afe.FINGER_UM, BIAS_L, candidate.tail_fingers),
-        "mp1": (candidate.pair_fingers * afe.FINGER_UM, candidate.pair_l, candidate.pair_fingers),
-        "mn3": (candidate.load[0] * afe.FINGER_UM, candidate.load[1], candidate.load[0]),
-        "mp5": (candidate.stage_fingers * afe.FINGER_UM, BIAS_L, candidate.stage_fingers),
-        "mn5": (candidate.gain_fingers * afe.FINGER_UM, STAGE_L, candidate.gain_fingers),
+        "mpb": (shared.FINGER_UM, BIAS_L),
+        "mpt": (candidate.tail_fingers * shared.FINGER_UM, BIAS_L, candidate.tail_fingers),
+        "mp1": (candidate.pair_fingers * shared.FINGER_UM, candidate.pair_l, candidate.pair_fingers),
+        "mn3": (candidate.load[0] * shared.FINGER_UM, candidate.load[1], candidate.load[0]),
+        "mp5": (candidate.stage_fingers * shared.FINGER_UM, BIAS_L, candidate.stage_fingers),
+        "mn5": (candidate.gain_fingers * shared.FINGER_UM, STAGE_L, candidate.gain_fingers),
         **INVERTER,
     }
-    return afe.snapped(values)
+    return shared.snapped(values)
 
 
+GENERATOR = "whittle size afe (whittle/size/disc.py)"
 ORDER = ["mpb", "mpt", "mp1", "mn3", "mp5", "mn5", "mp6", "mn6"]
 
 
 def tcl(values, spec_path):
     """xschem/disc.tcl: the array that xschem's netlist and the layout both read."""
-    return afe.tcl(values, spec_path, "disc", ORDER, ("# MP2 and MN4 take the sizes of MP1 and MN3.",))
+    return shared.tcl(values, spec_path, GENERATOR, "disc", ORDER, ("# MP2 and MN4 take the sizes of MP1 and MN3.",))

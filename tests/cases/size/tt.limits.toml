@@ -32,3 +32,22 @@ max = 40
 name = "tot_10fc"
 figure = "pulse.tot_10fc_ns"
 max = 300
+
+[[spec]]
+name = "threshold_dispersion"
+figure = "trim.threshold_e"
+max = 60
+samples = 40
+statistic = "sigma"
+
+[[spec]]
+name = "dac_dnl"
+figure = "dac.dnl_lsb"
+max = 0.5
+samples = 40
+
+[[spec]]
+name = "dac_monotonic"
+figure = "dac.monotonic"
+min = 1
+samples = 40

@@ -3,9 +3,10 @@
 whittle sizes the pixel front-ends of the platform's SKY130 work: a charge-sensitive amplifier (csa), a
 discriminator (disc) and a 4-bit threshold-trim DAC (trimdac), joined in the channel afe. It builds gm/ID
 tables and Pelgrom fits of the kit's transistors from batch ngspice (`whittle table`), sizes the csa and disc
-against the channel's budget shares from them (`whittle size afe`), writes the xschem parameters and
-netlists, draws the layout with klayout.db from its own primitives, and hands the result to the
-machine's sign-off command. The plan is the project's architecture (specification in
+against the channel's budget shares from them (`whittle size afe`) and the trim DAC for the sized channel
+(`whittle size trimdac --bits 4`), writes the xschem parameters and netlists, draws the layout with
+klayout.db from its own primitives, and hands the result to the machine's sign-off command. trimdac is
+signed off as a cell of its own and is not placed in afe yet. The plan is the project's architecture (specification in
 `signoff/afe.limits.toml`, open items in `signoff/pending`).
 
 ## Set-up
@@ -13,7 +14,7 @@ machine's sign-off command. The plan is the project's architecture (specificatio
     make          # the main job: netlists and pictures (xschem), layout (build/gds), then `signoff run signoff/afe.toml`
     make test     # the tests (pytest)
     make tables   # gm/ID tables of four devices at five corners and their Pelgrom fits (build/tables)
-    make size     # csa and disc sized from the tables: build/gen/design/afe.json, xschem/{csa,disc}.tcl and the netlists
+    make size     # csa and disc sized from the tables, then trimdac: build/gen/design/{afe,trimdac}.json, xschem/*.tcl and the netlists
 
 Tools the project needs on PATH: ngspice, xschem, magic, netgen, klayout, and the sign-off command
 `signoff`. The kit is sky130A under `$PDK_ROOT`. Python 3.11 with numpy, scipy, pandas, matplotlib,
@@ -28,36 +29,39 @@ mismatch, the planted faults and the lock. Only a last line of `SIGNOFF PASS` is
 After it, `python3 -m whittle jitter` holds the jitter bench's figures at each corner to the project's
 own checks (doc/jitter.md), and `python3 -m whittle predictions` holds the sizing's predictions of gm,
 ENC, the CSA's noise over slope, the core current's spread, the disc's delay and the channel's jitter to
-the extracted afe (doc/csa.md, doc/disc.md). A check that fails must stand on signoff/pending, and one
+the extracted afe, and the trim DAC's DNL spread to the extracted trimdac (doc/csa.md, doc/disc.md,
+doc/trimdac.md). A check that fails must stand on signoff/pending, and one
 that passes must not.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| xschem/ | schematics drawn with wires (csa.sch, disc.sch, afe.sch), the csa and disc symbols, parameters (csa.tcl, disc.tcl), xschemrc |
+| xschem/ | schematics drawn with wires (csa.sch, disc.sch, trimdac.sch, afe.sch), the csa, disc and trimdac symbols, parameters (csa.tcl, disc.tcl, trimdac.tcl), xschemrc |
 | specs/ | the pixel's specification for the sizing (pixel_afe.toml: sensor, operating point, budget shares, wiring) |
-| design/ | afe.json, the sizing's result with its operating points and predictions (committed, generated) |
+| design/ | afe.json and trimdac.json, the sizings' results with their operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
-| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizing of csa and disc (whittle/size), the jitter bench's own checks (jitter), the predictions against a sign-off run (predictions), the run logs' reader and the checks' agreement with the open items (runlog), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
-| benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter) |
+| whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizers of csa, disc and trimdac with what they share and the channel's design file (whittle/size), the jitter bench's own checks (jitter), the predictions against a sign-off run (predictions), the run logs' reader and the checks' agreement with the open items (runlog), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
+| benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter, dac) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |
-| doc/ | the design notes and sizing of the csa (csa.md) and the disc with the channel's ports (disc.md), the jitter bench and its checks (jitter.md), with the schematics' pictures (*_schematic.svg, committed, generated), the disc's decision after a pulse (disc_decision.svg, committed, generated by disc_decision.py), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
+| doc/ | the design notes and sizing of the csa (csa.md) and the disc with the channel's ports (disc.md), the jitter bench and its checks (jitter.md), with the schematics' pictures (*_schematic.svg, committed, generated), the disc's decision after a pulse (disc_decision.svg, committed, generated by disc_decision.py), the trim DAC (trimdac.md, with trimdac_layout.png, committed, generated by trimdac_layout.py), the tables and Pelgrom fits (table.md), the review table (design_review.rst) |
 
 ## Other commands
 
-    make netlist     # build/gen/cells/{csa,disc,afe}.spice from xschem
-    make schematics  # build/gen/doc/{csa,disc,afe}_schematic.svg, xschem's pictures of the schematics
+    make netlist     # build/gen/cells/{csa,disc,trimdac,afe}.spice from xschem
+    make schematics  # build/gen/doc/{csa,disc,trimdac,afe}_schematic.svg, xschem's pictures of the schematics
     make design      # size, then copy build/gen/ to the committed design/, xschem/*.tcl, cells/ and doc/ (a developer's step, never CI's)
-    make layout      # build/gds/{csa,disc,afe}.gds from the committed parameters
+    make layout      # build/gds/{csa,disc,trimdac,afe}.gds from the committed parameters
     make signoff     # the sign-off alone
     python3 -m whittle jitter    # the jitter bench's own checks on the last sign-off run (doc/jitter.md)
     python3 -m whittle predictions   # the sizing's predictions against the last sign-off run (doc/csa.md, doc/disc.md)
     python3 doc/disc_decision.py --run NAME  # doc/disc_decision.svg from the last sign-off run's netlist at ss
     python3 -m whittle table --help          # the table command's options (doc/table.md)
     python3 -m whittle size afe --spec specs/pixel_afe.toml   # the sizing and its table of rows and shares (doc/csa.md, doc/disc.md)
+    python3 -m whittle size trimdac --bits 4 --spec specs/pixel_afe.toml   # the trim DAC for design/afe.json (doc/trimdac.md)
+    python3 doc/trimdac_layout.py            # doc/trimdac_layout.png from build/gds/trimdac.gds
     python3 benchmarks/table_speed.py        # the tables' speed against one .lib start per L and VSB
 
 `benchmarks/table_speed.py` builds nfet_01v8 at tt on the default grid both ways in one run and checks
@@ -71,7 +75,7 @@ byte for byte (doc/table.md).
 ## CI
 
 `.ci/run` installs the Python packages, runs `make test`, builds the gm/ID tables (`make tables`),
-sizes csa and disc (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass),
+sizes csa, disc and trimdac (`make size`), rebuilds build/gen and the layout, runs the sign-off (PASS or OPEN pass),
 the jitter bench's own checks and the predictions' checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
