@@ -31,14 +31,7 @@ def run(tmp_path, bench, standin, seed=None, edit=("", ""), fails=None):
     text = (ROOT / "tests" / "cases" / standin).read_text()
     assert edit[0] in text
     deck = "\n".join([lines[0], ".param vdd=1.8", *seeded, text.replace(*edit)] + lines[1:])
-    if fails is None:
-        log = spice.run(tmp_path, deck)
-    else:
-        with pytest.raises(spice.SpiceError) as error:
-            spice.run(tmp_path, deck)
-        reason = str(error.value).rpartition("; see ")[0]
-        assert re.search(fails, reason), reason
-        log = error.value.log.read_text()
+    log = simulate(tmp_path, deck, fails)
     values = {}
     for name, value in re.findall(r"(?m)^(?:\w+\d\.)?(\w+)\s*=\s*(\S+)", log):
         try:
@@ -46,6 +39,18 @@ def run(tmp_path, bench, standin, seed=None, edit=("", ""), fails=None):
         except ValueError:
             values[name.lower()] = value
     return values, log
+
+
+def simulate(tmp_path, deck, fails=None):
+    """The log of a deck run through the project's runner; with fails, the run's first error must match that
+    pattern, and without it the run must end without an error."""
+    if fails is None:
+        return spice.run(tmp_path, deck)
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run(tmp_path, deck)
+    reason = str(error.value).rpartition("; see ")[0]
+    assert re.search(fails, reason), reason
+    return error.value.log.read_text()
 
 
 def test_pulse_sensitivity_and_power_of_an_ideal_amplifier(tmp_path):

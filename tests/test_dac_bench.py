@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from whittle import spice
+from test_benches import simulate
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UNIT_NA = 100 / 6  # the stand-in's unit, a sixth of the bench's 100 nA
@@ -31,15 +31,7 @@ def run(tmp_path, standin="trimdac_ideal.spice", edits=(), deck_edits=(), fails=
     for old, new in edits:
         text = text.replace(old, new)
     title, _, body = deck.partition("\n")
-    deck = "\n".join([title, ".param vdd=1.8", text, body])
-    if fails is None:
-        log = spice.run(tmp_path, deck)
-    else:
-        with pytest.raises(spice.SpiceError) as error:
-            spice.run(tmp_path, deck)
-        reason = str(error.value).rpartition("; see ")[0]
-        assert re.search(fails, reason), reason
-        log = error.value.log.read_text()
+    log = simulate(tmp_path, "\n".join([title, ".param vdd=1.8", text, body]), fails)
     return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+.\de]+)$", log)}, log
 
 

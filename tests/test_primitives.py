@@ -57,10 +57,8 @@ SPACING = {"poly": (150, 210), "li1": (170, 170), "met1": (140, 140), "licon": (
            "diff": (150, 270), "npc": (270, 270), "nsdm": (380, 380), "psdm": (380, 380), "lvtn": (380, 380)}
 
 
-@pytest.mark.parametrize("kind, nf, dummies", [("nfet", 1, 2), ("pfet", 2, 1), ("nfet_lvt", 3, 1), ("pfet_lvt", 1, 0)])
-def test_mos_keeps_width_and_spacing(kind, nf, dummies, cell):
-    dev = prim.mos(cell, kind, 0.42, prim.MOS_KINDS[kind][2] / 1000, nf=nf, dummies=dummies)
-    prim.guard_ring(cell, "n" if kind[0] == "p" else "p", dev.bbox.enlarged(0.3, 0.3))
+def assert_widths_and_spaces(cell):
+    """The drawn layers keep SPACING, and the poly contacts their distance to diffusion and their npc."""
     for layer, (width, space) in SPACING.items():
         shapes = region(cell, layer)
         assert shapes.width_check(width).is_empty(), layer
@@ -68,6 +66,13 @@ def test_mos_keeps_width_and_spacing(kind, nf, dummies, cell):
     poly_contacts = region(cell, "licon") & region(cell, "poly")
     assert poly_contacts.separation_check(region(cell, "diff"), 235).is_empty()  # licon.9 + psdm.5a
     assert region(cell, "npc").enclosing_check(poly_contacts, 100).is_empty()
+
+
+@pytest.mark.parametrize("kind, nf, dummies", [("nfet", 1, 2), ("pfet", 2, 1), ("nfet_lvt", 3, 1), ("pfet_lvt", 1, 0)])
+def test_mos_keeps_width_and_spacing(kind, nf, dummies, cell):
+    dev = prim.mos(cell, kind, 0.42, prim.MOS_KINDS[kind][2] / 1000, nf=nf, dummies=dummies)
+    prim.guard_ring(cell, "n" if kind[0] == "p" else "p", dev.bbox.enlarged(0.3, 0.3))
+    assert_widths_and_spaces(cell)
 
 
 def test_pins_are_met1_and_the_pfet_sits_in_its_well(cell):
@@ -283,13 +288,7 @@ def test_a_row_of_dummies_alone_has_no_gate_bar_and_one_net(cell):
 def test_a_row_of_units_keeps_width_and_spacing(units, unit_nf, cell):
     row = prim.mos_row(cell, "pfet", 0.42, 0.15, units, unit_nf=unit_nf)
     prim.guard_ring(cell, "n", row.bbox.enlarged(0.3, 0.3))
-    for layer, (width, space) in SPACING.items():
-        shapes = region(cell, layer)
-        assert shapes.width_check(width).is_empty(), layer
-        assert shapes.space_check(space).is_empty(), layer
-    poly_contacts = region(cell, "licon") & region(cell, "poly")
-    assert poly_contacts.separation_check(region(cell, "diff"), 235).is_empty()  # licon.9 + psdm.5a
-    assert region(cell, "npc").enclosing_check(poly_contacts, 100).is_empty()
+    assert_widths_and_spaces(cell)
     # each unit's drain strap is a met1 shape of its own, none touching the source strap or the gate bar
     met1 = region(cell, "met1")
     for strap in row.drains:

@@ -338,6 +338,64 @@ def _finger(kind, w, l):
     return model, width, length
 
 
+@dataclasses.dataclass(frozen=True)
+class _Grid:
+    """Where a fingered diffusion's columns, gates and straps go, in nm."""
+
+    centres: list
+    gate_left: list
+    diff: kdb.Box
+    licon_ys: list
+    li_bottom: int
+    li_top: int
+    mcon_ys: list
+    m1_bottom: int
+    m1_top: int
+    drain_bottom: int
+    drain_top: int
+    source_bottom: int
+    source_top: int
+    bar_cut: int
+
+
+def _columns(w, width, length, fingers, x0, y0):
+    """The grid of fingers gates of width by length nm on one diffusion from (x0, y0) nm; w names the width
+    in um for the error a finger too narrow for a licon gives."""
+    rule, mrule = CUTS["licon_diff"], CUTS["mcon"]
+    column = CONTACT_TO_GATE + rule.size + CONTACT_TO_GATE  # 0.28: licon.11 on both sides of a licon
+    pitch = length + column
+    outer = DIFF_ENCLOSURE_END + rule.size // 2  # diff edge to the centre of an outer column
+    centres = [x0 + outer + j * pitch for j in range(fingers + 1)]
+    gate_left = [x0 + DIFF_ENCLOSURE_END + rule.size + CONTACT_TO_GATE + i * pitch for i in range(fingers)]
+    diff = kdb.Box(x0, y0, centres[-1] + outer, y0 + width)
+
+    # Source/drain columns: licon 0.04 inside the diff ends (licon.5a; the gates give licon.5c), li1 0.085
+    # beyond the cuts (li.5, and li.6 area for one cut), mcon within li1, met1 0.06 beyond (m1.5).
+    licon_ys = _row(y0 + rule.every_side, diff.top - rule.every_side, rule.size, rule.space)
+    if not licon_ys:
+        raise ValueError(f"w={w} um holds no licon")
+    li_bottom, li_top = licon_ys[0] - 85, licon_ys[-1] + rule.size + 85
+    mcon_ys = _row(li_bottom, li_top, mrule.size, mrule.space)
+    m1_bottom, m1_top = mcon_ys[0] - mrule.two_sides, mcon_ys[-1] + mrule.size + mrule.two_sides
+
+    drain_bottom = m1_top + MET1_SPACE  # m1.2 from the source columns' met1
+    drain_top = drain_bottom + STRAP
+    source_top = m1_bottom - MET1_SPACE
+    bar_cut = max(diff.top + POLY_CONTACT_TO_DIFF, drain_top + MET1_SPACE + mrule.every_side)
+    return _Grid(centres, gate_left, diff, licon_ys, li_bottom, li_top, mcon_ys, m1_bottom, m1_top, drain_bottom,
+                 drain_top, source_top - STRAP, source_top, bar_cut)
+
+
+def _implants(pen, kind, diff, well):
+    """The implant round a diffusion, the nwell of a pfet (with well) and lvtn of an lvt kind."""
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    pen.box(implant, _legal(implant, _grown(diff, IMPLANT_ENCLOSURE)))
+    if kind.startswith("p") and well:
+        pen.box("nwell", _legal("nwell", _grown(diff, WELL_ENCLOSURE)))
+    if kind.endswith("_lvt"):
+        pen.box("lvtn", _legal("lvtn", _grown(diff, LVTN_ENCLOSURE)))
+
+
 def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
     """Draw a fingered transistor with its diffusion's lower left corner at (x, y) um.
 
@@ -365,62 +423,45 @@ def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
     pen, rule, mrule = _Pen(cell), CUTS["licon_diff"], CUTS["mcon"]
 
     fingers = nf + 2 * dummies
-    column = CONTACT_TO_GATE + rule.size + CONTACT_TO_GATE  # 0.28: licon.11 on both sides of a licon
-    pitch = length + column
-    outer = DIFF_ENCLOSURE_END + rule.size // 2  # diff edge to the centre of an outer column
-    centres = [x0 + outer + j * pitch for j in range(fingers + 1)]
-    gate_left = [x0 + DIFF_ENCLOSURE_END + rule.size + CONTACT_TO_GATE + i * pitch for i in range(fingers)]
-    diff = kdb.Box(x0, y0, centres[-1] + outer, y0 + width)
+    grid = _columns(w, width, length, fingers, x0, y0)
+    diff, centres, gate_left = grid.diff, grid.centres, grid.gate_left
     y1 = diff.top
-
-    # Source/drain columns: licon 0.04 inside the diff ends (licon.5a; the gates give licon.5c), li1 0.085
-    # beyond the cuts (li.5, and li.6 area for one cut), mcon within li1, met1 0.06 beyond (m1.5).
-    licon_ys = _row(y0 + rule.every_side, y1 - rule.every_side, rule.size, rule.space)
-    if not licon_ys:
-        raise ValueError(f"w={w} um holds no licon")
-    li_bottom, li_top = licon_ys[0] - 85, licon_ys[-1] + rule.size + 85
-    mcon_ys = _row(li_bottom, li_top, mrule.size, mrule.space)
-    m1_bottom, m1_top = mcon_ys[0] - mrule.two_sides, mcon_ys[-1] + mrule.size + mrule.two_sides
 
     first, last = dummies, dummies + nf  # the active columns
     role = {j: "sd"[(j - first) % 2] for j in range(first, last + 1)}
     sources = [j for j in role if role[j] == "s"]
     drains = [j for j in role if role[j] == "d"]
 
-    drain_bottom = m1_top + MET1_SPACE  # m1.2 from the source columns' met1
-    drain_top = drain_bottom + STRAP
-    source_top = m1_bottom - MET1_SPACE
-    source_bottom = source_top - STRAP
-    bar_cut = max(y1 + POLY_CONTACT_TO_DIFF, drain_top + MET1_SPACE + mrule.every_side)
-
     pen.box("diff", diff)
     for j, centre in enumerate(centres):
         left = centre - rule.size // 2
-        for cut_y in licon_ys:
+        for cut_y in grid.licon_ys:
             pen.box("licon", kdb.Box(left, cut_y, left + rule.size, cut_y + rule.size))
         if first <= j <= last:
-            pen.box("li1", kdb.Box(left, li_bottom, left + rule.size, li_top))
-            for cut_y in mcon_ys:
+            pen.box("li1", kdb.Box(left, grid.li_bottom, left + rule.size, grid.li_top))
+            for cut_y in grid.mcon_ys:
                 pen.box("mcon", kdb.Box(left, cut_y, left + mrule.size, cut_y + mrule.size))
-            reach = (source_bottom, m1_top) if role[j] == "s" else (m1_bottom, drain_top)
+            reach = (grid.source_bottom, grid.m1_top) if role[j] == "s" else (grid.m1_bottom, grid.drain_top)
             pen.box("met1", kdb.Box(centre - 115, reach[0], centre + 115, reach[1]))
 
     pins = {
-        "s": pen.box("met1", kdb.Box(centres[sources[0]] - 115, source_bottom, centres[sources[-1]] + 115, source_top)),
-        "d": pen.box("met1", kdb.Box(centres[drains[0]] - 115, drain_bottom, centres[drains[-1]] + 115, drain_top)),
+        "s": pen.box("met1", kdb.Box(centres[sources[0]] - 115, grid.source_bottom, centres[sources[-1]] + 115,
+                                     grid.source_top)),
+        "d": pen.box("met1", kdb.Box(centres[drains[0]] - 115, grid.drain_bottom, centres[drains[-1]] + 115,
+                                     grid.drain_top)),
     }
 
     # Gates: active fingers run up to the gate bar, dummies end poly.8 past the diffusion.
     active = gate_left[first:first + nf]
-    bar = kdb.Box(active[0] - POLY_BAR_OVERHANG, bar_cut - 80, active[-1] + length + POLY_BAR_OVERHANG,
-                  bar_cut + rule.size + 80)  # licon.8a: 0.08 poly beyond the cuts, top and bottom
+    bar = kdb.Box(active[0] - POLY_BAR_OVERHANG, grid.bar_cut - 80, active[-1] + length + POLY_BAR_OVERHANG,
+                  grid.bar_cut + rule.size + 80)  # licon.8a: 0.08 poly beyond the cuts, top and bottom
     gates, dummy_gates = [], []
     for i, left in enumerate(gate_left):
         dummy = not first <= i < last
         top = y1 + POLY_ENDCAP if dummy else bar.bottom
         pen.box("poly", kdb.Box(left, y0 - POLY_ENDCAP, left + length, top))
         (dummy_gates if dummy else gates).append(_um(kdb.Box(left, y0, left + length, y1)))
-    pins["g"] = _poly_bar(pen, bar, bar_cut, to_met1=True)
+    pins["g"] = _poly_bar(pen, bar, grid.bar_cut, to_met1=True)
 
     # Dummy ends: a poly bar below the diffusion joins each end's dummy gates; li1 joins its contacts to the
     # dummy columns and the end's outer active column.
@@ -434,18 +475,12 @@ def mos(cell, kind, w, l, nf=1, dummies=0, x=0.0, y=0.0, well=True):
         li_left, li_right = centres[cols[0]] - rule.size // 2, centres[cols[-1]] + rule.size // 2
         pen.box("li1", kdb.Box(li_left, cut_top - rule.size, li_right, cut_top))
         for j in cols:
-            reach_top = li_top if j == end else licon_ys[-1] + rule.size + 85
+            reach_top = grid.li_top if j == end else grid.licon_ys[-1] + rule.size + 85
             pen.box("li1", kdb.Box(centres[j] - rule.size // 2, cut_top - rule.size,
                                    centres[j] + rule.size // 2, reach_top))
 
     # Implants, well, threshold adjust.
-    p_type = kind.startswith("p")
-    implant = "psdm" if p_type else "nsdm"
-    pen.box(implant, _legal(implant, _grown(diff, IMPLANT_ENCLOSURE)))
-    if p_type and well:
-        pen.box("nwell", _legal("nwell", _grown(diff, WELL_ENCLOSURE)))
-    if kind.endswith("_lvt"):
-        pen.box("lvtn", _legal("lvtn", _grown(diff, LVTN_ENCLOSURE)))
+    _implants(pen, kind, diff, well)
 
     return Mos(kind, model, width / 1000, length / 1000, nf, dummies, {k: _um(v) for k, v in pins.items()},
                gates, dummy_gates, _um(diff), _um(pen.bbox))
@@ -484,7 +519,7 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
     A unit named None is a dummy: its gates stop short of the gate bar and, like the dummy gates at each end
     of the row, are tied with its drain columns in li1 (through a poly bar below the diffusion) to the
     neighbouring source columns, so LVS drops them. A row of dummies alone has no gate bar and every terminal on
-    the source. well as for mos().
+    the source. well works as for mos().
     """
     model, width, length = _finger(kind, w, l)
     unit_nf = _count(unit_nf, "unit_nf", 2)
@@ -501,24 +536,9 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
     pen, rule, mrule = _Pen(cell), CUTS["licon_diff"], CUTS["mcon"]
 
     fingers = nf + 2 * dummies
-    pitch = length + CONTACT_TO_GATE + rule.size + CONTACT_TO_GATE
-    outer = DIFF_ENCLOSURE_END + rule.size // 2
-    centres = [x0 + outer + j * pitch for j in range(fingers + 1)]
-    gate_left = [x0 + DIFF_ENCLOSURE_END + rule.size + CONTACT_TO_GATE + i * pitch for i in range(fingers)]
-    diff = kdb.Box(x0, y0, centres[-1] + outer, y0 + width)
+    grid = _columns(w, width, length, fingers, x0, y0)
+    diff, centres, gate_left = grid.diff, grid.centres, grid.gate_left
     y1 = diff.top
-
-    licon_ys = _row(y0 + rule.every_side, y1 - rule.every_side, rule.size, rule.space)
-    if not licon_ys:
-        raise ValueError(f"w={w} um holds no licon")
-    li_bottom, li_top = licon_ys[0] - 85, licon_ys[-1] + rule.size + 85
-    mcon_ys = _row(li_bottom, li_top, mrule.size, mrule.space)
-    m1_bottom, m1_top = mcon_ys[0] - mrule.two_sides, mcon_ys[-1] + mrule.size + mrule.two_sides
-    drain_bottom = m1_top + MET1_SPACE
-    drain_top = drain_bottom + STRAP
-    source_top = m1_bottom - MET1_SPACE
-    source_bottom = source_top - STRAP
-    bar_cut = max(y1 + POLY_CONTACT_TO_DIFF, drain_top + MET1_SPACE + mrule.every_side)
 
     # Which unit each gate and column belongs to
     first, last = dummies, dummies + nf
@@ -532,18 +552,18 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
     pen.box("diff", diff)
     for j, centre in enumerate(centres):
         left = centre - rule.size // 2
-        for cut_y in licon_ys:
+        for cut_y in grid.licon_ys:
             pen.box("licon", kdb.Box(left, cut_y, left + rule.size, cut_y + rule.size))
         if j in live:
-            pen.box("li1", kdb.Box(left, li_bottom, left + rule.size, li_top))
-            for cut_y in mcon_ys:
+            pen.box("li1", kdb.Box(left, grid.li_bottom, left + rule.size, grid.li_top))
+            for cut_y in grid.mcon_ys:
                 pen.box("mcon", kdb.Box(left, cut_y, left + mrule.size, cut_y + mrule.size))
-            reach = (source_bottom, m1_top) if j in sources else (m1_bottom, drain_top)
+            reach = (grid.source_bottom, grid.m1_top) if j in sources else (grid.m1_bottom, grid.drain_top)
             pen.box("met1", kdb.Box(centre - 115, reach[0], centre + 115, reach[1]))
-    pins = {"s": pen.box("met1", kdb.Box(centres[sources[0]] - 115, source_bottom, centres[sources[-1]] + 115,
-                                         source_top))}
-    straps = [pen.box("met1", kdb.Box(centres[drains[u][0]] - 115, drain_bottom, centres[drains[u][-1]] + 115,
-                                      drain_top)) if u in drains else None for u in range(len(units))]
+    pins = {"s": pen.box("met1", kdb.Box(centres[sources[0]] - 115, grid.source_bottom, centres[sources[-1]] + 115,
+                                         grid.source_top))}
+    straps = [pen.box("met1", kdb.Box(centres[drains[u][0]] - 115, grid.drain_bottom, centres[drains[u][-1]] + 115,
+                                      grid.drain_top)) if u in drains else None for u in range(len(units))]
 
     # Gates in runs: an active run rises to its own gate bar, a dummy run drops to a tie below the diffusion
     runs, start = [], 0
@@ -554,9 +574,10 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
     unit_gates, dummy_gates, bars = [[] for _ in units], [], []
     for a, b, is_active in runs:
         if is_active:
-            bar = kdb.Box(gate_left[a] - POLY_BAR_OVERHANG, bar_cut - 80, gate_left[b] + length + POLY_BAR_OVERHANG,
-                          bar_cut + rule.size + 80)
-            bars.append(_poly_bar(pen, bar, bar_cut, to_met1=True))
+            bar = kdb.Box(gate_left[a] - POLY_BAR_OVERHANG, grid.bar_cut - 80,
+                          gate_left[b] + length + POLY_BAR_OVERHANG,
+                          grid.bar_cut + rule.size + 80)
+            bars.append(_poly_bar(pen, bar, grid.bar_cut, to_met1=True))
         else:
             cut_top = y0 - POLY_CONTACT_TO_DIFF
             low_bar = kdb.Box(gate_left[a] - POLY_BAR_OVERHANG, cut_top - rule.size - 80,
@@ -567,9 +588,9 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
                                    cut_top))
             for j in range(a, b + 2):
                 pen.box("li1", kdb.Box(centres[j] - rule.size // 2, cut_top - rule.size, centres[j] + rule.size // 2,
-                                       li_top))
+                                       grid.li_top))
         for i in range(a, b + 1):
-            top = bar_cut - 80 if is_active else y1 + POLY_ENDCAP
+            top = grid.bar_cut - 80 if is_active else y1 + POLY_ENDCAP
             pen.box("poly", kdb.Box(gate_left[i], y0 - POLY_ENDCAP, gate_left[i] + length, top))
             gate = _um(kdb.Box(gate_left[i], y0, gate_left[i] + length, y1))
             if owner[i] is not None:
@@ -578,12 +599,7 @@ def mos_row(cell, kind, w, l, units, unit_nf=2, dummies=1, x=0.0, y=0.0, well=Tr
                 dummy_gates.append(gate)
     pins["g"] = pen.box("met1", kdb.Box(bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top)) if bars else None
 
-    implant = "psdm" if kind.startswith("p") else "nsdm"
-    pen.box(implant, _legal(implant, _grown(diff, IMPLANT_ENCLOSURE)))
-    if kind.startswith("p") and well:
-        pen.box("nwell", _legal("nwell", _grown(diff, WELL_ENCLOSURE)))
-    if kind.endswith("_lvt"):
-        pen.box("lvtn", _legal("lvtn", _grown(diff, LVTN_ENCLOSURE)))
+    _implants(pen, kind, diff, well)
 
     return MosRow(kind, model, width / 1000, length / 1000, unit_nf, list(units),
                   {k: v if v is None else _um(v) for k, v in pins.items()},

@@ -298,13 +298,7 @@ def size(spec, folder, corner_names=None):
             return best[2], best[3], held
     if near:
         return near[3], near[4], held
-    if closest is None:
-        raise SizeError("no candidate of the grid has an operating point inside the tables")
-    name, (margin, corner) = min(closest[1].items(), key=lambda item: item[1][0])
-    share = next(share for share in held if share.name == name)
-    reached = share.bound / margin if share.sense == "max" else share.bound * margin
-    raise SizeError(f"no size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at {corner} "
-                    f"against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
+    raise shared.shortfall(closest, held)
 
 
 def _settle(spec, entry, corners, biases, fits, held):

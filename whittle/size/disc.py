@@ -242,13 +242,7 @@ def size(spec, folder, csa_predictions):
         return near[3], near[4], held
     if heavy:
         return heavy[3], heavy[4], held
-    if closest is None:
-        raise shared.SizeError("no disc candidate of the grid has an operating point inside the tables")
-    name, (margin, corner) = min(closest[1].items(), key=lambda item: item[1][0])
-    share = next(share for share in held if share.name == name)
-    reached = share.bound / margin if share.sense == "max" else share.bound * margin
-    raise shared.SizeError(f"no disc size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at "
-                        f"{corner} against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
+    raise shared.shortfall(closest, held, "disc")
 
 
 def nearness(margins):

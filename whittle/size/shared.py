@@ -243,6 +243,19 @@ def load_tables(folder, corners, devices=DEVICES):
     return found
 
 
+def shortfall(closest, held, what=""):
+    """The SizeError of a search that kept no candidate: closest is (least margin, {share: (margin, corner)}) of
+    the candidate that came nearest, or None when none had an operating point; what names the block."""
+    block = f"{what} " if what else ""
+    if closest is None:
+        return SizeError(f"no {block}candidate of the grid has an operating point inside the tables")
+    name, (margin, corner) = min(closest[1].items(), key=lambda item: item[1][0])
+    share = next(share for share in held if share.name == name)
+    reached = share.bound / margin if share.sense == "max" else share.bound * margin
+    return SizeError(f"no {block}size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at "
+                     f"{corner} against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
+
+
 def corners_of(spec, names=None):
     """{name: kit.Corner} of the limits file, or of the names given; each corner's supply must be the spec's."""
     try:

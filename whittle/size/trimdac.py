@@ -181,13 +181,7 @@ def size(spec, folder, design, bits=BITS):
                 closest = (least, margins)
             if least >= 1:
                 return candidate, predictions, held
-    if closest is None:
-        raise SizeError("no trim DAC candidate of the grid has an operating point inside the tables")
-    name, (margin, corner) = min(closest[1].items(), key=lambda item: item[1][0])
-    share = next(share for share in held if share.name == name)
-    reached = share.bound / margin if share.sense == "max" else share.bound * margin
-    raise SizeError(f"no trim DAC size keeps every share: at best {name} reaches {reached:.4g} {share.unit} at "
-                    f"{corner} against {share.bound:.4g} ({100 * (1 - margin):.1f} % short)")
+    raise shared.shortfall(closest, held, "trim DAC")
 
 
 def parameters(candidate, bits=BITS):
