@@ -1,6 +1,4 @@
-# Writes doc/trimdac_layout.png, the trim DAC's layout as drawn in build/gds/trimdac.gds (make layout first).
-"""Renders the layout headless with KLayout's LayoutView in the kit's colours, showing only the layers that a
-reader follows (wells, diffusion, poly, li1, met1, met2 and the port labels), so the picture stays small."""
+# Writes doc/trimdac_layout.png from build/gds/trimdac.gds (make layout first), headless, in the kit's colours.
 
 import os
 import pathlib
@@ -11,6 +9,7 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "trimdac.gds"
 PICTURE = ROOT / "doc" / "trimdac_layout.png"
+# the layers a reader follows, so the picture stays small: wells, diffusion, poly, li1, met1, met2, labels
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (68, 5), (69, 20)}
 WIDTH = 1000
 

@@ -65,12 +65,11 @@ def test_trim_residual_of_the_best_sixteen_levels():
         predict.trim_residual(0.0, 16)
 
 
-def test_the_reference_comes_nearest_to_the_span(tmp_path):
-    spec = shared.read_spec(SPEC)
-    # 2.7 sigma of 5.974 mV at 15.91 uS over 16 is 16.04 nA: six units of 0.1 uA give 16.67, five 20
-    wanted = 2.7 * 550.9 * predict.Q * 67.69e12 * 15.91e-6 / 16
-    best = min(trimdac.REFERENCE_UNITS, key=lambda count: abs(math.log(spec.itrim / count / wanted)))
-    assert best == 6
+def test_the_reference_comes_nearest_to_the_span():
+    # 2.7 sigma of 5.974 mV at 15.91 uS over 16 is 16.04 nA: six units of 0.1 uA give 16.67 nA, four 25, eight 12.5
+    design = json.loads((ROOT / "design" / "trimdac.json").read_text())
+    assert design["unit"]["reference_units"] == 6
+    assert design["currents_na"]["unit"] == pytest.approx(16.67, abs=0.01)
 
 
 def size_trimdac(tmp_path, monkeypatch, *words, tables=None, design=DESIGN, spec=None):
@@ -143,7 +142,7 @@ def test_a_missing_pelgrom_row_or_design_field_stops(tmp_path, sizing_tables, mo
     assert status == 2 and "not a readable design file" in capsys.readouterr().err
 
 
-def test_the_committed_parameters_are_the_committed_design_s():
+def test_the_committed_parameters_follow_the_committed_design():
     design = json.loads((ROOT / "design" / "trimdac.json").read_text())
     assert trimdac.tcl(design["sizes"], "specs/pixel_afe.toml") == (ROOT / "xschem" / "trimdac.tcl").read_text()
 
