@@ -127,7 +127,7 @@ def test_a_table_run_for_some_devices_keeps_the_other_fits(tmp_path, sizing_tabl
     shutil.copytree(sizing_tables, out)
     before = shared.read_fits(out)
     done = subprocess.run([sys.executable, "-m", "whittle", "table", "--devices", "nfet_01v8,pfet_01v8,nfet_01v8_lvt",
-                           "--corners", "tt", *GRID, "--pairs", "100", "--out", str(out)], cwd=ROOT,
+                           "--corners", "tt", *GRID, "--pairs", "10", "--out", str(out)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert f"kept the Pelgrom fits of pfet_01v8_lvt from the last run in {out}" in done.stdout

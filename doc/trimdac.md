@@ -172,3 +172,31 @@ step in a rising DAC and a rising step in a falling one, and unequal errors on t
 
 `python3 -m whittle predictions` holds the sizing's sigma of the MSB step against the sample sigma of
 dnl_msb_lsb over the bench's 40 samples at tt, ss and ff, within 25 %.
+
+## Sign-off
+
+trimdac is a cell of its own in `signoff/afe.toml`, with DRC, LVS and extraction beside csa, disc and afe,
+and the dac bench on its extracted netlist at 5 corners x 40 samples. In the sign-off run of ed6776a
+(`.ci/run` on a clean clone, 2026-12-22) DRC and LVS pass, and both rows pass at every corner:
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dac_dnl, largest of 40 samples | 0.272 LSB | 0.264 LSB | 0.314 LSB | 0.272 LSB | 0.272 LSB |
+| inl_lsb, largest of 40 samples | 0.159 LSB | 0.154 LSB | 0.183 LSB | 0.159 LSB | 0.159 LSB |
+| dac_monotonic | 1 in all 40 | 1 in all 40 | 1 in all 40 | 1 in all 40 | 1 in all 40 |
+| lsb_na, mean | 33.36 nA | 33.47 nA | 33.19 nA | 33.30 nA | 33.42 nA |
+| dnl_msb_lsb, sigma of 40 samples | 0.138 | 0.134 | 0.160 | 0.138 | 0.138 |
+
+The row's 0.5 LSB holds with 0.19 LSB to spare at ff, the worst corner, where sample 34 has the largest
+DNL of every corner. The mismatch, not the corner, sets the figure, so the same sample leads everywhere.
+
+The sample sigma of the MSB step is 1.20 times the sizing's 0.115 LSB at tt, 1.22 times its 0.109 at ss
+and 1.20 times its 0.133 at ff. `python3 -m whittle predictions` holds it within 25 %. A second simulation
+shows that the 40 samples drew high rather than the sizing low. benches/dac.sp run outside the sign-off on
+that run's extracted netlist (build/signoff/afe/netlists/trimdac.spice) at tt with seeds 1 to 200 gives
+0.1152 LSB, and on cells/trimdac.spice 0.1130. A 40-sample sigma moves by about 11 % from draw to draw,
+so the draw's 1.20 lies about 1.7 of those above the 200 samples' figure.
+
+The planted fault dac_msb_halved (`tests/faults/dac_msb_halved.patch`) halves MU3 in the sizing, the
+netlist and the layout alike, so the MSB carries four units instead of eight. spec:dac_dnl catches it in
+every one of the 200 samples, with DNL from 4.84 to 5.46 LSB (5.46 at ff sample 12).
