@@ -117,9 +117,19 @@ def test_a_wholly_falling_dac_is_monotonic(tmp_path):
     assert values["inl_lsb"] == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("sweep", ["dc Vcode 0 14 1", "dc Vcode 1 16 1", "dc Vcode 0 15 0.5"])
-def test_a_sweep_that_is_not_the_sixteen_codes_gives_no_figure(tmp_path, sweep):
-    values, log = run(tmp_path, deck_edits=[("dc Vcode 0 15 1", sweep)], fails=r"divide")
+@pytest.mark.parametrize("old, new", [("while c < 16", "while c < 15"), ("let c = 0", "let c = 1")])
+def test_a_loop_that_misses_a_code_gives_no_figure(tmp_path, old, new):
+    values, log = run(tmp_path, deck_edits=[(old, new)], fails=r"divide")
+    assert not set(FIGURES) & set(values), log[-2000:]
+
+
+def test_an_operating_point_that_fails_gives_no_figure(tmp_path):
+    """A source with no value where the code's count nears 9 stops an operating point, and the guard finds its
+    code missing."""
+    values, log = run(tmp_path, edits=[("Ba vdd outp i = {extra_a} * i(Vref) / 6 * (v(count) > {from_a} - 0.5)",
+                                        "Ba vdd outp i = 1f * sqrt(abs(v(count) - 9) - 0.25)")],
+                      fails=r"out of range for sqrt")
+    assert "op simulation(s) aborted" in log and "out of range for divide" in log, log[-2000:]
     assert not set(FIGURES) & set(values), log[-2000:]
 
 

@@ -154,8 +154,8 @@ second part) reads the DAC's figure from the sized DAC (whittle:size:dac_drain).
 ## The dac bench
 
 `benches/dac.sp` holds trimdac alone, extracted. It draws 0.1 uA out of itrim, holds outp and outn at 0.6 V
-and sweeps the code from 0 to 15 in one DC analysis, with four behavioural sources that give the code's bits.
-It prints:
+and finds the operating point at each code from 0 to 15 in turn, with four behavioural sources that give the
+code's bits. It prints:
 
 | figure | what it is |
 |---|---|
@@ -165,10 +165,15 @@ It prints:
 | lsb_na | the LSB current, 2 Iu |
 | dnl_msb_lsb | the signed DNL of the 7 to 8 step |
 
-A sweep that is not the sixteen codes, or an LSB of zero, divides by zero in the deck and voids the run, so
-no figure reads 0 (ngspice 45 only warns about an index past a vector's end). `tests/test_dac_bench.py`
-holds the measures against ideal stand-ins: a DNL of 0.52 and 0.48 on the MSB step in each sign, a falling
+A code that was not run, an operating point that failed, or an LSB of zero divides by zero in the deck and
+voids the run, so no figure reads 0. `tests/test_dac_bench.py` holds the measures against ideal stand-ins: a DNL of 0.52 and 0.48 on the MSB step in each sign, a falling
 step in a rising DAC and a rising step in a falling one, and unequal errors on two steps in both orders.
+
+The bench began as one DC sweep of the code. On the extracted cell a sweep starts each point from a
+prediction off the last two points, and at a step of the code that start failed in 96 of the 200 runs of
+the sign-off of 5c11039, which then fell back to gmin stepping. Sixteen operating points, each started
+afresh, give the same figures within 2e-6 LSB and fell back in 3 of 40 runs tried at the five corners,
+and a run takes about two thirds of the time.
 
 `python3 -m whittle predictions` holds the sizing's sigma of the MSB step against the sample sigma of
 dnl_msb_lsb over the bench's 40 samples at tt, ss and ff, within 25 %.
