@@ -79,13 +79,16 @@ sizes csa, disc and trimdac (`make size`), rebuilds build/gen and the layout, ru
 the jitter bench's own checks and the predictions' checks, and prints signoff/pending last.
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
-50. Measured in fresh clones with an empty HOME, held to 2 cores by `taskset -c 0,1` (2026-12-21):
+50. Measured in fresh clones with an empty HOME, held to 2 cores by `taskset -c 0,1` (the first three
+on 2026-12-21, the last two on 2026-12-22 with nothing else running on the machine):
 
 | commit | total | make test | spec check | faults | the rest |
 |---|---|---|---|---|---|
 | b38477f | 2642 s | 400 s (365 tests) | 1642 s | 185 s | 415 s |
 | 70705e5 | 3298 s | 366 s (368 tests) | 2341 s | 214 s | 377 s |
 | 482e506 | 2714 s | 313 s (387 tests) | 1920 s | 139 s | 342 s |
+| 5c11039 | 4864 s | 453 s (499 tests) | 3132 s | 853 s | 426 s |
+| b940f59 | 4644 s | 514 s (499 tests) | 3327 s | 384 s | 419 s |
 
 The first two runs built the same design and gave the same figures. The spec check, most of it the 120
 mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
@@ -95,3 +98,16 @@ passed 50 minutes by 5 minutes, with the spec check at its slowest, and stayed i
 specification's 60. At 482e506 the jitter bench takes its noise step from csa_out's band, 6.25 ns on the
 extracted afe where it held 4 ns, and the whole run took 45 minutes. The offset bench's ramps are the place to win more time back, which the trim
 bench must share (architecture section 9).
+
+At 5c11039 the channel gained trimdac, and the run took 81 minutes, over the 50 we plan and the
+specification's 60. The afe and its benches are the same as at bfdbfaa, which took 27 minutes on the
+machine that measured architecture section 9's budget, and this machine runs them far slower: the offset
+bench took 23.7 s a run against 8.9 there, and the jitter bench 399 s a corner against 170 to 178. The trim
+DAC adds 200 runs of the dac bench (3.3 s each) and the dac_msb_halved fault's 200 runs (8.4 s each), 39
+core-minutes against the 5 that the plan gives both. A DC sweep of the code fell back to gmin stepping in
+96 of the bench's runs and 145 of the fault's. At b940f59 the bench finds each code's operating point
+afresh: 13 runs and none of the fault's fell back, the bench took 3.2 s a run and the fault 3.7 s, 23
+core-minutes together, and the faults' part of the run fell from 853 s to 384 s. The whole run took 77
+minutes, while the jitter bench in it ran 27 % slower than at 5c11039 (505 s a corner), so the same
+machine's speed moves by about a quarter between runs. The excess stands on signoff/pending as
+whittle:budget:ci_time.

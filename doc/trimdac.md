@@ -181,8 +181,9 @@ dnl_msb_lsb over the bench's 40 samples at tt, ss and ff, within 25 %.
 ## Sign-off
 
 trimdac is a cell of its own in `signoff/afe.toml`, with DRC, LVS and extraction beside csa, disc and afe,
-and the dac bench on its extracted netlist at 5 corners x 40 samples. In the sign-off run of ed6776a
-(`.ci/run` on a clean clone, 2026-12-22) DRC and LVS pass, and both rows pass at every corner:
+and the dac bench on its extracted netlist at 5 corners x 40 samples. In the sign-off runs of ed6776a and
+of b940f59 (`.ci/run` on clean clones, 2026-12-22, the second with the bench's operating points) DRC and
+LVS pass, and both rows pass at every corner with the same figures:
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
