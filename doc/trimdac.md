@@ -166,14 +166,17 @@ code's bits. It prints:
 | dnl_msb_lsb | the signed DNL of the 7 to 8 step |
 
 A code that was not run, an operating point that failed, or an LSB of zero divides by zero in the deck and
-voids the run, so no figure reads 0. `tests/test_dac_bench.py` holds the measures against ideal stand-ins: a DNL of 0.52 and 0.48 on the MSB step in each sign, a falling
-step in a rising DAC and a rising step in a falling one, and unequal errors on two steps in both orders.
+voids the run, so no figure reads 0. `tests/test_dac_bench.py` holds the measures against ideal stand-ins:
+a DNL of 0.52 and 0.48 on the MSB step in each sign, a falling step in a rising DAC and a rising step in a
+falling one, unequal errors on two steps in both orders, a loop that misses a code and a point that fails.
 
 The bench began as one DC sweep of the code. On the extracted cell a sweep starts each point from a
 prediction off the last two points, and at a step of the code that start failed in 96 of the 200 runs of
 the sign-off of 5c11039, which then fell back to gmin stepping. Sixteen operating points, each started
-afresh, give the same figures within 2e-6 LSB and fell back in 3 of 40 runs tried at the five corners,
-and a run takes about two thirds of the time.
+afresh, give the same figures within 2e-6 LSB. Tried side by side on that run's extracted netlist with
+seeds 1 to 8 at the five corners, they fell back in 3 of 40 runs against 20 for the sweep, in about two
+thirds of the sweep's time. In the sign-off of b940f59 they fell back in 13 of the bench's 200 runs and in
+none of the dac_msb_halved fault's 200, where the sweep had fallen back in 145 (README gives the times).
 
 `python3 -m whittle predictions` holds the sizing's sigma of the MSB step against the sample sigma of
 dnl_msb_lsb over the bench's 40 samples at tt, ss and ff, within 25 %.
