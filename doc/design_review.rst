@@ -310,6 +310,11 @@ review grades DR-13 to DR-30 itself, and we keep its grades.
      - Not covered yet. The trim bench's issue (the plan's item 12) sizes each ramp's window to cover the
        fault's offset.
      - The fault in CI, failing threshold_dispersion with a figure.
+   * - issue 36
+     - high
+     - After 20 and 40 fC hit fires twice, because MNK1 in triode swings km.
+     - None yet. A low-VT mirror mends it but spreads csa_baseline past 280 e- (doc/csa.md).
+     - The hits bench and the one_hit rows.
 
 Case 1: two DC loops on one inverter leave its current undefined
 ----------------------------------------------------------------

@@ -127,6 +127,38 @@ def test_a_dead_output_gives_no_offsets(tmp_path):
     assert not isinstance(values.get("disc_offset_e"), float), log[-2000:]
 
 
+def test_one_hit_for_each_charge_of_a_clean_discharge(tmp_path):
+    values, _ = run(tmp_path, "hits.sp", "afe_tot.spice")
+    assert [values[f"hits_{charge}fc"] for charge in (10, 20, 40)] == [1, 1, 1]
+    # the 0.5 fC level: the 50 nA drain takes 0.05 fC of the 1 ns pulse, so 0.45 fC stays on 10 fF
+    assert values["threshold_mv"] == pytest.approx(45.0, abs=0.5)
+    # when hit falls, 3 ns after the crossing on the 5 mV/ns discharge, csa_out is at most 30 mV up
+    assert all(values[f"rebound_{charge}fc_mv"] < 31 for charge in (10, 20, 40))
+
+
+def test_a_rebound_just_past_the_threshold_gives_a_second_hit(tmp_path):
+    values, _ = run(tmp_path, "hits.sp", "afe_rebound.spice")
+    # the echo of 4 % of core's swing: 39.8 mV after 10 fC, 5 mV under the 45 mV threshold, and 48 mV after
+    # 20 and 40 fC, whose core is held at vdd, 3 mV over it
+    assert [values[f"hits_{charge}fc"] for charge in (10, 20, 40)] == [1, 2, 2]
+    assert values["rebound_10fc_mv"] == pytest.approx(0.04 * 995, abs=0.3)
+    assert values["rebound_20fc_mv"] == pytest.approx(0.04 * 1200, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [("0.04", "0.03"), ("0.03", "0.04")])
+def test_the_rebound_is_the_higher_echo_in_either_order(tmp_path, first, second):
+    edit = ("0.04 * (v(first) - v(vbl)) + 0.03 * (v(second)", f"{first} * (v(first) - v(vbl)) + {second} * (v(second)")
+    values, _ = run(tmp_path, "hits.sp", "afe_rebound.spice", edit=edit)
+    assert values["rebound_10fc_mv"] == pytest.approx(0.04 * 995, abs=0.3)
+
+
+@pytest.mark.parametrize("standin, fails", [("afe_ideal.spice", r"measure\s+first_fall\b"),
+                                            ("afe_dead.spice", r"measure\s+first_rise\b")])
+def test_a_hit_that_never_falls_or_never_rises_gives_no_count(tmp_path, standin, fails):
+    values, log = run(tmp_path, "hits.sp", standin, fails=fails)
+    assert not any(isinstance(values.get(f"hits_{charge}fc"), float) for charge in (10, 20, 40)), log[-2000:]
+
+
 def test_noise_enc_of_an_ideal_amplifier(tmp_path):
     values, _ = run(tmp_path, "noise.sp", "afe_ideal.spice")
     # step per electron q/Cf

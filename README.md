@@ -42,7 +42,7 @@ that passes must not.
 | design/ | afe.json and trimdac.json, the sizings' results with their operating points and predictions (committed, generated) |
 | cells/ | netlists written by `make netlist` and copied by `make design` (committed, generated) |
 | whittle/ | the tool: the `whittle` command (cli), kit and corners, ngspice runner (raw files read by spicelib), the templates of its decks and parameter files (whittle/templates, filled by template.py), gm/ID tables and lookup (table), Pelgrom fits, predictions (predict), the sizers of csa, disc and trimdac with what they share and the channel's design file (whittle/size), the jitter bench's own checks (jitter), the predictions against a sign-off run (predictions), the run logs' reader and the checks' agreement with the open items (runlog), plots, parameter reader, schematic reader (nets from an xschem drawing), layout primitives and cells (whittle/layout) |
-| benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter, dac) |
+| benches/ | ngspice decks that signoff runs (pulse, noise, offset, jitter, hits, dac) |
 | signoff/ | afe.toml, the locked afe.limits.toml, pending |
 | tests/ | pytest; tests/faults/*.patch are the planted faults, tests/cases/ the test inputs written here |
 | benchmarks/ | table_speed.py, the tables against one `.lib` start per length and VSB |

@@ -495,6 +495,72 @@ baseline 500 ns after the pulse and within 0.1 mV only 1.43 us after it. With MP
 less damped, a period of 202 ns and a damping ratio of 0.34, though it settled within 0.1 mV after 498
 ns. Neither change is in the design.
 
+## One hit per event after a large charge
+
+A 2 fC most-probable signal comes with a tail of larger charges, and each event must still give one
+hit whose width measures its charge. benches/hits.sp applies 10, 20 and 40 fC with vth at the nominal
+0.5 fC level, as the pulse bench finds it, and counts hit's rises for 3 us after the charge (4 us at
+40 fC). It also prints rebound_NNfc_mv, csa_out's highest point over its baseline after the first hit
+has ended, and threshold_mv, the threshold over the baseline. The rows one_hit_10fc, one_hit_20fc and
+one_hit_40fc in signoff/afe.toml hold each count at exactly one. tests/test_benches.py runs the bench on
+stand-ins: a clean discharge (one hit at each charge), echoes of 4 % of the swing that stay 5 mV under
+the threshold at 10 fC and clear it by 3 mV at 20 and 40 fC (a second hit), two echoes in either order
+(the higher one is the rebound), and a hit that never falls or never rises (no count).
+
+The extracted afe of the sign-off run of the commit that brings this text gives the following.
+
+| corner | threshold (mV) | 10 fC: hits, rebound (mV) | 20 fC: hits, rebound (mV) | 40 fC: hits, rebound (mV) |
+|---|---|---|---|---|
+| tt | 36.2 | 1, 22.2 | 2, 50.4 | 2, 70.8 |
+| ss | 31.4 | 1, 17.1 | 1, 20.9 | 2, 40.6 |
+| ff | 41.9 | 1, 35.5 | 2, 87.5 | 2, 96.8 |
+| sf | 36.3 | 1, 20.2 | 2, 61.0 | 2, 79.2 |
+| fs | 36.0 | 1, 25.1 | 1, 39.7 | 2, 60.7 |
+
+10 fC gives one hit at every corner, and one_hit_10fc gates. At ff it keeps only 6.3 mV between the
+rebound and the threshold. 20 fC fires twice at tt, ff and sf, and 40 fC at every corner, so
+one_hit_20fc and one_hit_40fc are printed as stretch rows and their miss stands on signoff/pending as
+whittle:miss:one_hit.
+
+### Why hit fires twice
+
+Once csa_out climbs far above vbl, the tail node kt follows it up to km, the drain of MNK1 and the gate
+of MPK3 and MPK4. MNK1 then works in triode with its gate about 0.7 V over its channel, ties kt to km,
+and shares its channel's charge with km. Scratch runs of the committed schematic netlist at tt after 20
+fC, with the pulse bench's sources and vth parked above every peak, show the sequence. csa_out's rise
+lifts km from 945 to 1018 mV, so MPK3 carries 5.8 nA where the tail carries 41.4 nA, and the
+discharge starts weak. While csa_out falls back, its gate pulls the channel's charge out of km, down to
+840 mV, MPK4 feeds 119 nA into in, and csa_out undershoots to 0.28 V. With MNK1 cut off, km floats up
+past its rest (978 mV 1 us after the charge), MPK4 then feeds less than MNK2 draws, and csa_out rises
+over its baseline a second time. After 10 fC km falls 47 mV under its rest, after 20 fC 115 mV. This is
+the slow return of km that gives the ringing after 2 fC (above), driven by charge that the pair's small
+tail current takes hundreds of ns to carry away.
+
+### What the mend costs
+
+The cure at the cause keeps MNK1 saturated over csa_out's whole swing, which needs km above the tail at
+the highest csa_out, about 1.3 V. A pfet_01v8 diode holds km at 0.81 to 1.06 V. Each attempt below ran
+the hits, pulse and noise benches on its own layout (`signoff sim`), or on a schematic netlist where
+marked. Baseline figures are the offset bench's spread at ss over seeds 1000 to 1199 of the extracted
+afe, where the design gives 253.2 e-.
+
+| attempt | change | one hit at 20 and 40 fC | what it costs |
+|---|---|---|---|
+| 1 | an nfet_01v8_lvt cascode of 1 um by 1 um on MNK1's drain, its gate on vcn (schematic) | no, two hits at every corner and rebounds of 70 to 99 mV | csa_out's rise lifts kt and the cascode's source past its gate, so the cascode cuts off and the mirror starves |
+| 2 | MPK3 and MPK4 in pfet_01v8_lvt, 6 fingers of 1 um by 4 um, as `whittle size afe` took them; km rests at 1.35 to 1.64 V | yes, at every corner, rebounds of at most 22.1 mV | baseline 328.9 e-, and 322.8 e- in its sign-off run (csa_baseline fails); time over threshold 279.2 ns at ss |
+| 3 | the low-VT mirror at 8 fingers, the pair at 4 um by 4 um and MNX at 7 fingers, for the baseline's room | no, two hits at every charge and corner | the network's loop loses its margin: 2 fC peaks at 120.6 mV/fC at tt, and noise over slope reads 174.8 ps at ss |
+| 4 | the low-VT mirror at 16 fingers, MNX at 6 fingers | yes, rebounds of at most 16.0 mV | baseline 311.8 e-; ENC 188.0 e- and 61.3 mV/fC at ss |
+| 5 | a source follower that lifts MNK1's drain one VGS over km (schematic) | no | MNK1's drain reaches vdd at ss, and the diode's loop rings at ff and sf |
+
+The low-VT mirror removes the second hit, but its threshold spread (10.89 mV um a device in the kit's
+card, against 5.856 for pfet_01v8) needs about three and a half times the area for the same match, and
+the pair already takes most of csa_baseline's 280 e-. Attempt 3's larger pair and discharge took the
+loop's margin instead. The mend therefore waits on the room for the draw that the
+CSA's mismatch rows are given with the trim DAC's placement in afe (doc/design_review.rst, DR-28). The
+sizing predicted attempt 2 at 275.7 e-, because whittle/size/csa.py refers the mirror's offset to the
+pair by one finger's gm over one finger's, which holds only while both have as many fingers, as the
+design's four and four do (whittle:size:mirror_referral on signoff/pending).
+
 ## Signed-off figures (extracted RC netlist of afe)
 
 From `signoff run signoff/afe.toml` on the design files of the commit that brings this text, with the
