@@ -24,7 +24,7 @@ their rail by wire in the bias section and to a port label elsewhere.
 | feedback | CF (MIM) | charge-to-voltage gain 1/CF |
 | core current | MPREF (diode, the iref port), MPR (pseudo-resistor), MPD, MND | MP1 mirrors MPREF through MPR, so the core current is set by iref; MPR's gate sits at MPD's Vsg at MND's current, so R tracks the bias; MND is one finger of MNX's mirror |
 | cascode bias | MPA, MNCN, MNB, MPCP, CN, CP (MIM) | vcn and vcp from the reference, held to vss and vdd by 300 fF each |
-| Krummenacher network | MNKT (tail), MNK1, MNK2 (lvt pair), MPK3, MPK4 (mirror), MPX, MNX (tail bias) | sets the output's DC level to vbl, discharges CF at constant current (time over threshold), takes sensor leakage |
+| Krummenacher network | MNKT (tail), MNK1, MNK2 (lvt pair), MPK3, MPK4 (mirror), MPX, MNX (tail bias) | sets the output's DC level to vbl, discharges CF at constant current (time over threshold) and takes sensor leakage. The rows are met with no detector leakage, and leakage in the signal's sense lengthens the time over threshold |
 
 The output carries no capacitor of its own. The discriminator's input (15 fF expected) and the
 wiring of csa_out load it, and the csa's first cut had a COUT of 29.6 fF on top, which the sizing

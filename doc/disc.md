@@ -27,7 +27,10 @@ Krummenacher discharge brings it back.
 | output | MP6, MN6 | the digital hit |
 
 The pair is pfet_01v8_lvt because no other device of the kit fits the input's common mode. csa_out
-rests at vbl (0.6 V) and the threshold sits about 40 mV above it. From the tables at gm/ID 12 to 16
+rests at vbl (0.6 V) and the threshold sits about 40 mV above it. That 0.5 fC threshold is nominal, with
+vth at the peak that a 0.5 fC pulse gives on csa_out. The disc decides 18 to 23 ns after csa_out crosses
+vth (below), and a pulse that barely clears vth has fallen back by then, so a charge a little above
+0.5 fC does not fire, and the least charge that fires lies well above 0.5 fC. From the tables at gm/ID 12 to 16
 and L of 1 to 2 um, pfet_01v8 needs a VSG of 0.96 to 1.20 V, which puts the tail at 1.6 to 1.84 V and
 leaves no room for the tail device at ff. The nfets need a VGS of 0.50 to 0.66 V, which leaves the
 tail node between 0 and 0.15 V. pfet_01v8_lvt needs 0.2 to 0.4 V, and its tail sits near 0.9 V. Its
