@@ -250,8 +250,9 @@ review grades DR-13 to DR-30 itself, and we keep its grades.
        and as many again for the dac_msb_halved fault, and measures them and the whole run on 2 cores
        with nothing else running (README). At b940f59 the dac bench takes 3.2 s a run and its fault
        3.7 s, 23 core-minutes together against the plan's 5, and the whole run 77 minutes on this
-       machine, over the 50 planned (whittle:budget:ci_time). The trim bench's issue shares the offset
-       bench's runs.
+       machine, over the 50 planned. At f1959e1, with the hits bench, it took 42 minutes on the same
+       kind of machine, which ran the same benches about 2.5 times faster. The trim bench's issue
+       shares the offset bench's runs.
      - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with its split in the README, at each of
        the plan's items 9 to 12.
    * - DR-25

@@ -80,7 +80,8 @@ the jitter bench's own checks and the predictions' checks, and prints signoff/pe
 
 Time budget: 60 minutes on 2 cores, the specification's bound, and each change keeps `.ci/run` under
 50. Measured in fresh clones with an empty HOME, held to 2 cores by `taskset -c 0,1` (the first three
-on 2026-12-21, the last two on 2026-12-22 with nothing else running on the machine):
+on 2026-12-21, the others on 2026-12-22, b940f59 and 5c11039 with nothing else running on the machine
+and f1959e1 with nothing else on cores 0 and 1):
 
 | commit | total | make test | spec check | faults | the rest |
 |---|---|---|---|---|---|
@@ -89,6 +90,7 @@ on 2026-12-21, the last two on 2026-12-22 with nothing else running on the machi
 | 482e506 | 2714 s | 313 s (387 tests) | 1920 s | 139 s | 342 s |
 | 5c11039 | 4864 s | 453 s (499 tests) | 3132 s | 853 s | 426 s |
 | b940f59 | 4644 s | 514 s (499 tests) | 3327 s | 384 s | 419 s |
+| f1959e1 | 2524 s | 243 s (505 tests) | 1753 s | 299 s | 229 s |
 
 The first two runs built the same design and gave the same figures. The spec check, most of it the 120
 mismatch samples of the offset bench (40 each at tt, ss and ff) and the jitter bench's five corners on
@@ -109,5 +111,10 @@ core-minutes against the 5 that the plan gives both. A DC sweep of the code fell
 afresh: 13 runs and none of the fault's fell back, the bench took 3.2 s a run and the fault 3.7 s, 23
 core-minutes together, and the faults' part of the run fell from 853 s to 384 s. The whole run took 77
 minutes, while the jitter bench in it ran 27 % slower than at 5c11039 (505 s a corner), so the same
-machine's speed moves by about a quarter between runs. The excess stands on signoff/pending as
-whittle:budget:ci_time.
+machine's speed moves by about a quarter between runs.
+
+At f1959e1 the channel gained the hits bench, five runs of 66 to 73 s (5.7 core-minutes), and the whole
+run took 42 minutes. The jitter bench took 174 to 203 s a corner (505 s at b940f59) and the offset bench
+about 10 s a run (23.7 s), so this machine ran the same benches about 2.5 times faster than in
+b940f59's run. The run is within the 50 minutes we plan, and whittle:budget:ci_time has left
+signoff/pending.
