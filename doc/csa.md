@@ -547,16 +547,16 @@ afe, where the design gives 253.2 e-.
 | attempt | change | one hit at 20 and 40 fC | what it costs |
 |---|---|---|---|
 | 1 | an nfet_01v8_lvt cascode of 1 um by 1 um on MNK1's drain, its gate on vcn (schematic) | no, two hits at every corner and rebounds of 70 to 99 mV | csa_out's rise lifts kt and the cascode's source past its gate, so the cascode cuts off and the mirror starves |
-| 2 | MPK3 and MPK4 in pfet_01v8_lvt, 6 fingers of 1 um by 4 um, as `whittle size afe` took them; km rests at 1.35 to 1.64 V | yes, at every corner, rebounds of at most 22.1 mV | baseline 328.9 e-, and 322.8 e- in its sign-off run (csa_baseline fails); time over threshold 279.2 ns at ss |
+| 2 | MPK3 and MPK4 in pfet_01v8_lvt, 6 fingers of 1 um by 4 um, as `whittle size afe` took them; km rests at 1.35 to 1.64 V | yes, at every corner, rebounds of at most 22.1 mV | baseline 328.9 e-, and 322.8 e- in its sign-off run (csa_baseline fails); time over threshold 279.2 ns at ss, and 301.8 ns with 8 fingers (tot_10fc fails) |
 | 3 | the low-VT mirror at 8 fingers, the pair at 4 um by 4 um and MNX at 7 fingers, for the baseline's room | no, two hits at every charge and corner | the network's loop loses its margin: 2 fC peaks at 120.6 mV/fC at tt, and noise over slope reads 174.8 ps at ss |
-| 4 | the low-VT mirror at 16 fingers, MNX at 6 fingers | yes, rebounds of at most 16.0 mV | baseline 311.8 e-; ENC 188.0 e- and 61.3 mV/fC at ss |
+| 4 | the low-VT mirror at 16 fingers, MNX at 6 fingers | yes, rebounds of at most 16.0 mV | baseline 311.8 e- (csa_baseline fails); ENC 188.0 e- and 61.3 mV/fC at ss |
 | 5 | a source follower that lifts MNK1's drain one VGS over km (schematic) | no | MNK1's drain reaches vdd at ss, and the diode's loop rings at ff and sf |
 
 The low-VT mirror removes the second hit, but its threshold spread (10.89 mV um a device in the kit's
 card, against 5.856 for pfet_01v8) needs about three and a half times the area for the same match, and
 the pair already takes most of csa_baseline's 280 e-. Attempt 3's larger pair and discharge took the
-loop's margin instead. The mend therefore waits on the room for the draw that the
-CSA's mismatch rows are given with the trim DAC's placement in afe (doc/design_review.rst, DR-28). The
+loop's margin instead. The mend therefore waits on the room for the draw that the CSA's mismatch
+rows are given with the trim DAC's placement in afe (doc/design_review.rst, DR-28). The
 sizing predicted attempt 2 at 275.7 e-, because whittle/size/csa.py refers the mirror's offset to the
 pair by one finger's gm over one finger's, which holds only while both have as many fingers, as the
 design's four and four do (whittle:size:mirror_referral on signoff/pending).
